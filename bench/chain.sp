@@ -8,13 +8,7 @@ vboard refb 0 pwl(0 0 {10u*(vref+0.2)/vdd} {vref})
 
 vsig src vterm pwl(0 0 {t1} 0 {t1+6n} {-q1*8e9} {t1+25n} 0
 + {t2} 0 {t2+6n} {-q2*8e9} {t2+25n} 0)
-rsrc src srcr 50
-vsense srcr in 0
-
-* charge meter: 1 V on qint is 1 pC into IN
-fq 0 qint vsense 1
-cq qint 0 1p
-rq qint 0 1g
+.include chargemeter.spice
 
 .tran 0.2n {t2+0.4u} 0 20n uic
 .meas tran q1in0 find v(qint) at={t1-5n}

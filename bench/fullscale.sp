@@ -8,13 +8,7 @@ vsig src vterm pwl(0 0 {ta} 0 {ta+6n} {-qa*8e9} {ta+25n} 0
 + {tb} 0 {tb+6n} {-qb*8e9} {tb+25n} 0
 + {tc} 0 {tc+6n} {-qc*8e9} {tc+25n} 0
 + {td} 0 {td+6n} {-qd*8e9} {td+25n} 0)
-rsrc src srcr 50
-vsense srcr in 0
-
-* charge meter: 1 V on qint is 1 pC into IN
-fq 0 qint vsense 1
-cq qint 0 1p
-rq qint 0 1g
+.include chargemeter.spice
 
 .tran 1n {td+0.4u} 0 20n
 .meas tran qina0 find v(qint) at={ta-5n}

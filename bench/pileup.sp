@@ -7,13 +7,7 @@ vboard refb 0 {vref}
 vsig src vterm pwl(0 0 {t1} 0 {t1+6n} {-qbig*8e9} {t1+25n} 0
 + {t2} 0 {t2+6n} {-second*qsmall*8e9} {t2+25n} 0
 + {t3} 0 {t3+6n} {-qsmall*8e9} {t3+25n} 0)
-rsrc src srcr 50
-vsense srcr in 0
-
-* charge meter: 1 V on qint is 1 pC into IN
-fq 0 qint vsense 1
-cq qint 0 1p
-rq qint 0 1g
+.include chargemeter.spice
 
 .tran 1n 40.4u 0 20n
 .control

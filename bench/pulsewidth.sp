@@ -8,13 +8,7 @@ vboard refb 0 {vref}
 vsig src vterm pwl(0 0 {ta} 0 {ta+6n} {-200*q/10n} {ta+10n} 0
 + {tb} 0 {tb+6n} {-200*q/25n} {tb+25n} 0
 + {tc} 0 {tc+6n} {-200*q/40n} {tc+40n} 0)
-rsrc src srcr 50
-vsense srcr in 0
-
-* charge meter: 1 V on qint is 1 pC into IN
-fq 0 qint vsense 1
-cq qint 0 1p
-rq qint 0 1g
+.include chargemeter.spice
 
 .tran 1n {tc+0.4u} 0 20n
 .meas tran qina0 find v(qint) at={ta-5n}

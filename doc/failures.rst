@@ -4,14 +4,18 @@ Design failures
 Each failure met while the channel was designed, with its cause and the fix.
 Figures name the testbench, corner and netlist that showed them.
 
-Kit clamp diodes lose current on IN
------------------------------------
-The kit's diode cells (diode_pd2nw and diode_pw2nd, 05v5 and 11v0) divide their
-series resistance by an area given in um^2 without the instance scale, so under
-the kit's scale of 1e-6 they present nano-ohms. ngspice then lost about 1 mA on
-IN, which pulled IN 38 mV off VTERM and put VINT on its floor (integrator block
-bench, schematic, tt). The clamps in dr_term are now the drain junctions of an
-off NMOS to VSS and an off PMOS to VDD, w=40 l=0.5 each.
+Kit clamp diodes lose current on IN (not reproduced)
+----------------------------------------------------
+During the first design of the integrator block, IN sat 38 mV off VTERM and
+VINT went to its floor (integrator block bench, schematic, tt). The loss of
+about 1 mA on IN was put down to the kit's diode cells (diode_pd2nw_05v5 and
+diode_pw2nd_05v5), whose series resistance is divided by an area given without
+the instance scale. That deck was not kept. A plain operating point of both
+cells as clamps on a 50 ohm node at 2.35 V, 40 um^2 each, given in um^2 and in
+m^2, drew a few picoamps (ngspice 45, tt), so the cause is not confirmed. The
+clamps in dr_term stay the drain junctions of an off NMOS to VSS and an off
+PMOS to VDD, w=40 l=0.5 each, which the LVS of a drawn termination recognises
+as transistors.
 
 x16 loop near instability from its feedback string
 --------------------------------------------------
