@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff run plots
+.PHONY: test pytest signoff run plots crossings
 
 test: pytest signoff
 
@@ -17,3 +17,10 @@ run:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# every bench once at the crossings of the specification's ranges, outside CI (doc/crossings.rst)
+CROSSINGS := ff_hot_3v0,ss_cold_3v6,tt_cold_rchigh,ff_cold_rchigh
+BENCHES := gain ratio decay zin noise power fullscale chain stability startup pulsewidth pileup recovery twochannel eight
+crossings:
+	mkdir -p build
+	signoff sim signoff/crossings/dualrange.toml $(BENCHES) --corner $(CROSSINGS) --out build/crossings | tee build/crossings.log

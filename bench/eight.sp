@@ -1,0 +1,170 @@
+dualrange eight: eight channels on one bias with rail resistance, rest levels, crosstalk and gain
+.include chip.spice
+vsup vdd 0 {vdd}
+vboard refb 0 {vref}
+.include reference.spice
+.param qbusy=500p qall=100p t1=2u t2=32u
+
+* rails: 0.05 ohm of VDD and of VSS between neighbours, 0.4 ohm across the row
+rvdd0 vdd vdd0 0.05
+rvss0 0 vss0 0.05
+rvdd1 vdd0 vdd1 0.05
+rvss1 vss0 vss1 0.05
+rvdd2 vdd1 vdd2 0.05
+rvss2 vss1 vss2 0.05
+rvdd3 vdd2 vdd3 0.05
+rvss3 vss2 vss3 0.05
+rvdd4 vdd3 vdd4 0.05
+rvss4 vss3 vss4 0.05
+rvdd5 vdd4 vdd5 0.05
+rvss5 vss4 vss5 0.05
+rvdd6 vdd5 vdd6 0.05
+rvss6 vss5 vss6 0.05
+rvdd7 vdd6 vdd7 0.05
+rvss7 vss6 vss7 0.05
+rvdd8 vdd7 vdd8 0.05
+rvss8 vss7 vss8 0.05
+
+xbias rext vref vrefb vgfb vpsh rseln rel vbn vdd0 vss0 vrefb vgr vgr vpsh vgfb dr_bias
+* bias lines along the row
+cw_vrefb vrefb vss0 800f
+cw_vgfb vgfb vss0 800f
+cw_vpsh vpsh vss0 800f
+cw_vbn vbn vss0 800f
+cw_rseln rseln vss0 800f
+cw_rel rel vss0 800f
+
+* channels 1 to 7 take 500 pC at t1 and channel 8 rests; all take 100 pC at t2
+vbusy srcb vterm pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+vquiet srcq vterm pwl(0 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc1 srcb s1 50
+vsense1 s1 in1 0
+fq1 0 q1 vsense1 1
+cq1 q1 0 1p
+rq1 q1 0 1g
+cpad1 in1 vss1 1.5p
+xch1 in1 vterm vref x1_1 x16_1 vrefb vgfb vpsh rseln rel vbn vdd1 vss1 dr_channel
+cx1_1 x1_1 0 5p
+cx16_1 x16_1 0 5p
+rsrc2 srcb s2 50
+vsense2 s2 in2 0
+fq2 0 q2 vsense2 1
+cq2 q2 0 1p
+rq2 q2 0 1g
+cpad2 in2 vss2 1.5p
+xch2 in2 vterm vref x1_2 x16_2 vrefb vgfb vpsh rseln rel vbn vdd2 vss2 dr_channel
+cx1_2 x1_2 0 5p
+cx16_2 x16_2 0 5p
+rsrc3 srcb s3 50
+vsense3 s3 in3 0
+fq3 0 q3 vsense3 1
+cq3 q3 0 1p
+rq3 q3 0 1g
+cpad3 in3 vss3 1.5p
+xch3 in3 vterm vref x1_3 x16_3 vrefb vgfb vpsh rseln rel vbn vdd3 vss3 dr_channel
+cx1_3 x1_3 0 5p
+cx16_3 x16_3 0 5p
+rsrc4 srcb s4 50
+vsense4 s4 in4 0
+fq4 0 q4 vsense4 1
+cq4 q4 0 1p
+rq4 q4 0 1g
+cpad4 in4 vss4 1.5p
+xch4 in4 vterm vref x1_4 x16_4 vrefb vgfb vpsh rseln rel vbn vdd4 vss4 dr_channel
+cx1_4 x1_4 0 5p
+cx16_4 x16_4 0 5p
+rsrc5 srcb s5 50
+vsense5 s5 in5 0
+fq5 0 q5 vsense5 1
+cq5 q5 0 1p
+rq5 q5 0 1g
+cpad5 in5 vss5 1.5p
+xch5 in5 vterm vref x1_5 x16_5 vrefb vgfb vpsh rseln rel vbn vdd5 vss5 dr_channel
+cx1_5 x1_5 0 5p
+cx16_5 x16_5 0 5p
+rsrc6 srcb s6 50
+vsense6 s6 in6 0
+fq6 0 q6 vsense6 1
+cq6 q6 0 1p
+rq6 q6 0 1g
+cpad6 in6 vss6 1.5p
+xch6 in6 vterm vref x1_6 x16_6 vrefb vgfb vpsh rseln rel vbn vdd6 vss6 dr_channel
+cx1_6 x1_6 0 5p
+cx16_6 x16_6 0 5p
+rsrc7 srcb s7 50
+vsense7 s7 in7 0
+fq7 0 q7 vsense7 1
+cq7 q7 0 1p
+rq7 q7 0 1g
+cpad7 in7 vss7 1.5p
+xch7 in7 vterm vref x1_7 x16_7 vrefb vgfb vpsh rseln rel vbn vdd7 vss7 dr_channel
+cx1_7 x1_7 0 5p
+cx16_7 x16_7 0 5p
+rsrc8 srcq s8 50
+vsense8 s8 in8 0
+fq8 0 q8 vsense8 1
+cq8 q8 0 1p
+rq8 q8 0 1g
+cpad8 in8 vss8 1.5p
+xch8 in8 vterm vref x1_8 x16_8 vrefb vgfb vpsh rseln rel vbn vdd8 vss8 dr_channel
+cx1_8 x1_8 0 5p
+cx16_8 x16_8 0 5p
+
+.tran 1n {t2+0.4u} 0 20n
+.meas tran rest1 find v(xch1.vint) at={t1}
+.meas tran rest2 find v(xch2.vint) at={t1}
+.meas tran rest3 find v(xch3.vint) at={t1}
+.meas tran rest4 find v(xch4.vint) at={t1}
+.meas tran rest5 find v(xch5.vint) at={t1}
+.meas tran rest6 find v(xch6.vint) at={t1}
+.meas tran rest7 find v(xch7.vint) at={t1}
+.meas tran rest8 find v(xch8.vint) at={t1}
+.meas tran qa1 find v(q1) at={t2-5n}
+.meas tran qb1 find v(q1) at={t2+300n}
+.meas tran xa1 find v(x1_1) at={t2}
+.meas tran xb1 find v(x1_1) at={t2+300n}
+.meas tran g1 param='(xb1-xa1)/(qb1-qa1)*1e3'
+.meas tran qa2 find v(q2) at={t2-5n}
+.meas tran qb2 find v(q2) at={t2+300n}
+.meas tran xa2 find v(x1_2) at={t2}
+.meas tran xb2 find v(x1_2) at={t2+300n}
+.meas tran g2 param='(xb2-xa2)/(qb2-qa2)*1e3'
+.meas tran qa3 find v(q3) at={t2-5n}
+.meas tran qb3 find v(q3) at={t2+300n}
+.meas tran xa3 find v(x1_3) at={t2}
+.meas tran xb3 find v(x1_3) at={t2+300n}
+.meas tran g3 param='(xb3-xa3)/(qb3-qa3)*1e3'
+.meas tran qa4 find v(q4) at={t2-5n}
+.meas tran qb4 find v(q4) at={t2+300n}
+.meas tran xa4 find v(x1_4) at={t2}
+.meas tran xb4 find v(x1_4) at={t2+300n}
+.meas tran g4 param='(xb4-xa4)/(qb4-qa4)*1e3'
+.meas tran qa5 find v(q5) at={t2-5n}
+.meas tran qb5 find v(q5) at={t2+300n}
+.meas tran xa5 find v(x1_5) at={t2}
+.meas tran xb5 find v(x1_5) at={t2+300n}
+.meas tran g5 param='(xb5-xa5)/(qb5-qa5)*1e3'
+.meas tran qa6 find v(q6) at={t2-5n}
+.meas tran qb6 find v(q6) at={t2+300n}
+.meas tran xa6 find v(x1_6) at={t2}
+.meas tran xb6 find v(x1_6) at={t2+300n}
+.meas tran g6 param='(xb6-xa6)/(qb6-qa6)*1e3'
+.meas tran qa7 find v(q7) at={t2-5n}
+.meas tran qb7 find v(q7) at={t2+300n}
+.meas tran xa7 find v(x1_7) at={t2}
+.meas tran xb7 find v(x1_7) at={t2+300n}
+.meas tran g7 param='(xb7-xa7)/(qb7-qa7)*1e3'
+.meas tran qa8 find v(q8) at={t2-5n}
+.meas tran qb8 find v(q8) at={t2+300n}
+.meas tran xa8 find v(x1_8) at={t2}
+.meas tran xb8 find v(x1_8) at={t2+300n}
+.meas tran g8 param='(xb8-xa8)/(qb8-qa8)*1e3'
+.meas tran vint_rest_max param='max(max(max(max(max(max(max(rest1, rest2), rest3), rest4), rest5), rest6), rest7), rest8)'
+.meas tran vint_rest_min param='min(min(min(min(min(min(min(rest1, rest2), rest3), rest4), rest5), rest6), rest7), rest8)'
+.meas tran x1_gain_max param='max(max(max(max(max(max(max(g1, g2), g3), g4), g5), g6), g7), g8)'
+.meas tran x1_gain_min param='min(min(min(min(min(min(min(g1, g2), g3), g4), g5), g6), g7), g8)'
+.meas tran quiet0 find v(x16_8) at={t1}
+.meas tran quiethigh max v(x16_8) from={t1} to={t1+3u}
+.meas tran quietlow min v(x16_8) from={t1} to={t1+3u}
+.meas tran crosstalk_mv param='1e3*max(quiethigh-quiet0, quiet0-quietlow)'
+.end
