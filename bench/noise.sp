@@ -10,8 +10,10 @@ rsrc src in 50 noisy=0
 .control
 set wr_vecnames
 set wr_singlescale
-noise v(x16) vsig dec 25 10 10g
+* the fourth argument keeps every device's spectrum for the noise by source
+noise v(x16) vsig dec 25 10 10g 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
+wrdata noisesrc.txt all
 .endc
 .end

@@ -12,8 +12,9 @@ class BadData(Exception):
     pass
 
 
-def read(path):
-    """{name: array}; a complex vector (two columns of one name) comes back complex."""
+def read(path, finite=True):
+    """{name: array}; a complex vector (two columns of one name) comes back complex.
+    With finite=False a column may hold nan (the first column may not)."""
     path = Path(path)
     if not path.is_file():
         raise BadData(f"{path}: no such file (did the simulation run?)")
@@ -27,7 +28,7 @@ def read(path):
         table = np.array([[float(word) for word in row] for row in rows])
     except ValueError as error:
         raise BadData(f"{path}: not a number ({error})") from None
-    if not np.all(np.isfinite(table)):
+    if not np.all(np.isfinite(table if finite else table[:, 0])):
         raise BadData(f"{path}: a value is not finite")
     if np.any(np.diff(table[:, 0]) < 0):
         raise BadData(f"{path}: the first column ({header[0]}) is not in order")
