@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff run plots crossings
+.PHONY: test pytest signoff run plots crossings layout
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -14,6 +14,10 @@ signoff:
 # the channel at tt from a supply ramp: 20 pC and 500 pC, both outputs' gains
 run:
 	signoff sim signoff/dualrange.toml chain --corner tt
+
+# the drawn integrator core, build/gds/dr_intcore.gds (never committed)
+layout:
+	$(PYTHON) layout/dr_intcore.py
 
 plots:
 	$(PYTHON) doc/plots.py

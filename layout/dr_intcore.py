@@ -1,0 +1,394 @@
+"""build/gds/dr_intcore.gds: the integrator core, drawn (make layout).
+
+The devices come from Magic's sky130 device generator; this script places them and draws
+every wire, via and pin. Transistors sit in groups along the bottom band; a group stacks its
+rows of fingers so that their guard rings merge, and gives each of its nets one vertical
+metal-3 column. The columns rise into a channel of metal-2 tracks, one track a net. The
+resistors and MIM arrays stand above the channel and drop their columns into the same tracks.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "gds"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+NMOS, PMOS = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+PINS = "IN SUM VINT VINTF VREF VREFB VGFB VPSH RSELN VBN VDD VSS".split()
+
+DIFF, TAP, LI = (65, 20), (65, 44), (67, 20)
+M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+
+COLUMN, COLUMN_PITCH = 0.4, 1.2
+BAR, BAR_PITCH = 0.4, 1.0
+TRACK, TRACK_PITCH = 0.6, 1.6
+GAP = 5.0
+
+
+# ---- the circuit: cells/dr_intamp.spice and cells/dr_intcore.spice ----
+
+def units(pattern, sides, tail):
+    """Strip and gate nets of a row of two-finger units that share their drains; a dummy
+    finger at each end (gate None) is tied to the row's outer strip, which is the tail."""
+    strips, gates = [tail, tail], [None]
+    for side in pattern:
+        drain, gate = sides[side]
+        strips += [drain, tail]
+        gates += [gate, gate]
+    return strips + [tail], gates + [None]
+
+
+def plain(fingers, drain, gate, source):
+    return [source if i % 2 == 0 else drain for i in range(fingers + 1)], [gate] * fingers
+
+
+def checker(count, first):
+    other = "B" if first == "A" else "A"
+    return [first if i % 2 == 0 else other for i in range(count)]
+
+
+# transistor groups, left to right; a row is (device, finger width, length, strips, gates, bulk)
+PAIR = {"A": ("d1", "SUM"), "B": ("x", "VREF")}
+LOAD = {"A": ("d1", "d1"), "B": ("x", "d1")}
+GROUPS = [
+    ("pair", [(NMOS, 25, 1, *units(checker(10, "AB"[row % 2]), PAIR, "tail"), "VSS") for row in range(4)]),
+    ("load", [(PMOS, 25, 1, *units("ABBAABBA", LOAD, "VDD"), "VDD")]),
+    ("tail", [(NMOS, 10, 2, *plain(25, "tail", "VBN", "VSS"), "VSS")]),
+    ("m6", [(PMOS, 30, 1, *plain(18, "VINT", "x", "VDD"), "VDD")]),
+    ("m7", [(NMOS, 10, 2, *plain(45, "VINT", "VBN", "VSS"), "VSS")]),
+    ("msh", [(PMOS, 20, 2, *plain(10, "N", "VPSH", "VDD"), "VDD")]),
+    ("mfb", [(PMOS, 8, 2, *plain(1, "N", "VGFB", "VREFB"), "VDD")]),
+    ("mr1x", [(PMOS, 50, 0.5, *plain(4, "sx", "RSELN", "SUM"), "VDD")]),
+]
+
+# resistor arrays, left to right above the channel: (name, width, length, [(top net, bottom net)])
+RESISTORS = [
+    ("rz", 2.85, 5, [("x", "z")]),
+    ("r1a", 5.73, 8.531, [("IN", "m")] * 2),
+    ("r1b", 5.73, 1.769, [("m", "SUM")] * 8),
+    ("r1x", 2.85, 13.15, [("IN", "sx")]),
+    # rs1 five units from VINTF to N, rs2 one unit from N to SUM, a dummy at each end
+    ("rs", 1.41, 24.8, [("VSS", "VSS"), ("VINTF", "n1"), ("n2", "n1"), ("n2", "n3"), ("n4", "n3"),
+                        ("n4", "N"), ("SUM", "N"), ("VSS", "VSS")]),
+]
+
+# MIM arrays above the resistors: (name, w, l, columns, rows, top net, bottom net)
+CAPACITORS = [
+    ("cc", 30, 30, 2, 1, "z", "VINT"),
+    ("cf", 30, 29.3, 5, 5, "SUM", "VINTF"),
+    ("ccomp", 30, 30, 10, 8, "m", "VSS"),
+]
+
+
+# ---- devices from the generator ----
+
+def generate():
+    """Write build/gds/dr_intcore_devices.gds with one cell a distinct device."""
+    calls, names = [], {}
+    for _, rows in GROUPS:
+        for kind, width, length, strips, _, _ in rows:
+            key = ("mos", kind, width, length, len(strips) - 1)
+            names.setdefault(key, f"{'n' if 'nfet' in kind else 'p'}_{width:g}_{length:g}_{len(strips) - 1}".replace(".", "p"))
+    for name, width, length, heads in RESISTORS:
+        names[("res", name)] = f"r_{name}"
+    for name, w, l, columns, rows, _, _ in CAPACITORS:
+        names[("cap", name)] = f"c_{name}"
+    for key, cell in names.items():
+        if key[0] == "mos":
+            _, kind, width, length, fingers = key
+            args = f"w {width} l {length} nf {fingers} guard 1 topc 1 botc 1 viagt 100"
+            calls.append(f"magic::gencell sky130::{kind} {cell}_i {args}")
+        elif key[0] == "res":
+            _, name, width, length, heads = next(r for r in [(("res",) + r) for r in RESISTORS] if r[1] == key[1])
+            model = f"sky130_fd_pr__res_high_po_{str(width).replace('.', 'p').rjust(4, '0')}"
+            calls.append(f"magic::gencell sky130::{model} {cell}_i l {length} nx {len(heads)} guard 1 viagt 100")
+        else:
+            _, name, w, l, columns, rows, _, _ = next(c for c in [(("cap",) + c) for c in CAPACITORS] if c[1] == key[1])
+            calls.append(f"magic::gencell sky130::{MIM} {cell}_i w {w} l {l} nx {columns} ny {rows} tconnect 1 bconnect 0")
+        calls.append(f"cellname rename [instance list celldef {cell}_i] {cell}")
+    OUT.mkdir(parents=True, exist_ok=True)
+    script = OUT / "dr_intcore_devices.tcl"
+    script.write_text("cellname rename (UNNAMED) devices\nload devices\nbox 0 0 0 0\n" + "\n".join(calls)
+                      + "\ngds write dr_intcore_devices.gds\nquit -noprompt\n")
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
+                           script.name], cwd=OUT, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0 or not (OUT / "dr_intcore_devices.gds").is_file():
+        sys.exit(f"error: the device generator failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return names
+
+
+# ---- drawing ----
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("dr_intcore")
+        self.source = db.Layout()
+        self.source.read(str(OUT / "dr_intcore_devices.gds"))
+        self.copies = {}
+        self.tracks = {}       # net -> list of x where a column meets the track
+        self.rising = []       # (net, x, y) column foot below the channel
+        self.falling = []      # (net, x, y) column head above the channel
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def text(self, layer, x, y, name):
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+    def via1(self, x, y):
+        self.box(M1, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+        self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box(M2, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+
+    def via2(self, x, y):
+        self.box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3(self, x, y):
+        self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(M4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def place(self, name, x, y):
+        """Place a generated cell with its lower left corner at (x, y); returns the shift."""
+        if name not in self.copies:
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(self.source.cell(name))
+            self.copies[name] = cell
+        cell = self.copies[name]
+        box = cell.dbbox()
+        shift = db.DVector(x - box.left, y - box.bottom)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
+        return shift, box.moved(shift)
+
+    def shapes(self, name, layer, shift):
+        index = self.source.find_layer(db.LayerInfo(*layer))
+        if index is None:
+            return []
+        return sorted((shape.dbbox().moved(shift) for shape in self.source.cell(name).shapes(index).each()),
+                      key=lambda box: (box.left, box.bottom))
+
+    # transistors
+
+    def row(self, cell, x, y, strips, gates, bulk, bulk_bar):
+        """One row of fingers; returns {net: [bar y]}, the outline, and the shift."""
+        shift, outline = self.place(cell, x, y)
+        diff = self.shapes(cell, DIFF, shift)[0]
+        metal = self.shapes(cell, M1, shift)
+        strip_boxes = sorted((b for b in metal if b.height() > 1 and diff.bottom - 0.01 <= b.bottom and b.top <= diff.top + 0.01),
+                             key=lambda b: b.center().x)
+        top_pads = sorted((b for b in metal if b.bottom > diff.top and b.width() < 2 and b.height() < 0.5), key=lambda b: b.left)
+        bottom_pads = sorted((b for b in metal if b.top < diff.bottom and b.width() < 2 and b.height() < 0.5), key=lambda b: b.left)
+        ring = max((b for b in metal if b.width() > diff.width()), key=lambda b: b.top)
+        if len(strip_boxes) != len(strips) or len(top_pads) != len(gates) or len(bottom_pads) != len(gates):
+            sys.exit(f"error: {cell}: {len(strip_boxes)} strips and {len(top_pads)} gate pads, not {len(strips)} and {len(gates)}")
+        bars = {}
+        left, right = outline.left + 0.3, outline.right - 0.3
+
+        # source and drain bars inside the diffusion
+        for index, net in enumerate(dict.fromkeys(strips)):
+            bar_y = diff.bottom + 0.6 + index * BAR_PITCH
+            if bar_y > diff.top - 0.4:
+                sys.exit(f"error: {cell}: too narrow a finger for its {len(set(strips))} nets")
+            for strip, strip_net in zip(strip_boxes, strips):
+                if strip_net == net:
+                    self.via1(strip.center().x, bar_y)
+            self.box(M2, left, bar_y - BAR / 2, right, bar_y + BAR / 2)
+            bars.setdefault(net, []).append(bar_y)
+
+        # gates: the first net on the top pads, a second on the bottom pads
+        for net, pads, sense in zip(dict.fromkeys(g for g in gates if g), (top_pads, bottom_pads), (1, -1)):
+            edge = pads[0].bottom if sense > 0 else pads[0].top
+            bar_y = edge + sense * 0.2
+            for pad, gate in zip(pads, gates):
+                if gate == net:
+                    self.box(M1, pad.center().x - 0.145, edge, pad.center().x + 0.145, edge + sense * 0.4)
+                    self.via1(pad.center().x, bar_y)
+            self.box(M2, left, bar_y - BAR / 2, right, bar_y + BAR / 2)
+            bars.setdefault(net, []).append(bar_y)
+
+        # dummy fingers join their outer strip
+        for end in (0, len(gates) - 1):
+            if gates[end] is None:
+                strip, pad = strip_boxes[0 if end == 0 else -1], top_pads[end]
+                self.box(M1, min(strip.left, pad.center().x), strip.top - 0.3, max(strip.right, pad.center().x), pad.top)
+
+        # bulk through the ring's top side
+        if bulk_bar:
+            bar_y = ring.top + 0.25
+            for ring_x in (left + 0.5, (left + right) / 2, right - 0.5):
+                self.box(M1, ring_x - 0.145, ring.bottom, ring_x + 0.145, bar_y + 0.2)
+                self.via1(ring_x, bar_y)
+            self.box(M2, left, bar_y - BAR / 2, right, bar_y + BAR / 2)
+            bars.setdefault(bulk, []).append(bar_y)
+        return bars, outline, ring
+
+    def group(self, name, rows, names, x, y):
+        """Stack the rows so that each one's bottom ring tap lies on the top ring tap of the one below."""
+        bars, outline = {}, None
+        for index, (kind, width, length, strips, gates, bulk) in enumerate(rows):
+            cell = names[("mos", kind, width, length, len(strips) - 1)]
+            row_bars, row_outline, _ = self.row(cell, x, y, strips, gates, bulk, index == len(rows) - 1)
+            for net, ys in row_bars.items():
+                bars.setdefault(net, []).extend(ys)
+            outline = row_outline if outline is None else outline + row_outline
+            taps = [b for b in self.shapes(cell, TAP, db.DVector(0, 0)) if b.width() > b.height()]
+            y += max(b.bottom for b in taps) - min(b.bottom for b in taps)
+        right = self.columns(bars, outline, name, self.rising)
+        return db.DBox(outline.left, outline.bottom, right, outline.top)
+
+    def columns(self, bars, outline, name, ends, skip=()):
+        """One metal-3 column a net, landing on each of its bars; its far end is kept in `ends`."""
+        nets = [net for net in bars if net not in skip]
+        right = outline.left + 0.5 + len(nets) * COLUMN_PITCH
+        for index, net in enumerate(nets):
+            column_x = outline.left + 0.5 + index * COLUMN_PITCH
+            for bar_y in bars[net]:
+                self.via2(column_x, bar_y)
+                if column_x > outline.right - 0.5:
+                    self.box(M2, outline.right - 0.5, bar_y - BAR / 2, column_x + 0.2, bar_y + BAR / 2)
+            ends.append((net, column_x, min(bars[net]) if ends is self.rising else max(bars[net])))
+        return max(right, outline.right)
+
+    # resistors
+
+    def resistor(self, cell, x, y, heads, internal):
+        """An array of poly units with nets on its top and bottom heads; bars of one net join its heads."""
+        shift, outline = self.place(cell, x, y)
+        metal = self.shapes(cell, M1, shift)
+        middle = outline.center().y
+        head_boxes = [b for b in metal if b.height() > 1 and b.width() < 6.5 and b.width() > 1]
+        top = sorted((b for b in head_boxes if b.center().y > middle), key=lambda b: b.left)
+        bottom = sorted((b for b in head_boxes if b.center().y < middle), key=lambda b: b.left)
+        ring = max((b for b in metal if b.width() > outline.width() / 2), key=lambda b: b.top)
+        if len(top) != len(heads) or len(bottom) != len(heads):
+            sys.exit(f"error: {cell}: {len(top)} heads, not {len(heads)}")
+        bars, column_x = {}, {}
+        for boxes, nets, side in ((top, [h[0] for h in heads], 0.45), (bottom, [h[1] for h in heads], -0.45)):
+            used = []
+            for net in dict.fromkeys(nets):
+                mine = [b for b, n in zip(boxes, nets) if n == net]
+                left, right = mine[0].left, mine[-1].right
+                slot = 0
+                while any(s == slot and not (right + 0.3 < l or r + 0.3 < left) for s, l, r in used):
+                    slot += 1
+                if slot > 2:
+                    sys.exit(f"error: {cell}: too many nets on one row of heads")
+                used.append((slot, left, right))
+                bar_y = boxes[0].bottom + 0.35 + slot * 0.7
+                for b in mine:
+                    self.via1(b.center().x, bar_y)
+                self.box(M2, left, bar_y - BAR / 2, right, bar_y + BAR / 2)
+                bars.setdefault(net, []).append(bar_y)
+                column_x.setdefault(net, mine[0].center().x + side)
+        bar_y = ring.top + 0.25
+        for ring_x in (outline.left + 0.6, outline.right - 0.6):
+            self.box(M1, ring_x - 0.145, ring.bottom, ring_x + 0.145, bar_y + 0.2)
+            self.via1(ring_x, bar_y)
+        self.box(M2, outline.left + 0.3, bar_y - BAR / 2, outline.right - 0.3, bar_y + BAR / 2)
+        bars.setdefault("VSS", []).append(bar_y)
+        column_x.setdefault("VSS", outline.left + 0.5)
+        for net, ys in bars.items():
+            if net in internal:
+                continue
+            for y in ys:
+                self.via2(column_x[net], y)
+            self.falling.append((net, column_x[net], max(ys)))
+        return outline
+
+    # capacitors
+
+    def capacitor(self, cell, x, y, top_net, bottom_net):
+        """A MIM array: the bottom plates merged in one metal-3 sheet, the top plates joined below it."""
+        shift, outline = self.place(cell, x, y)
+        sheet = db.DBox()
+        for b in self.shapes(cell, M3, shift):
+            sheet += b
+        self.box(M3, sheet.left, sheet.bottom, sheet.right, sheet.top)
+        plates = [b for b in self.shapes(cell, M4, shift) if b.width() > 10]
+        lowest = min(b.bottom for b in plates)
+        bar_y = sheet.bottom - 2.0
+        self.box(M4, sheet.left, bar_y - 0.3, sheet.right, bar_y + 0.3)
+        for plate in plates:
+            if plate.bottom < lowest + 0.01:
+                self.box(M4, plate.center().x - 1, bar_y, plate.center().x + 1, plate.bottom + 0.5)
+        top_x, bottom_x = sheet.left + 1.0, sheet.left + 3.0
+        self.via3(top_x, bar_y)
+        self.box(M3, bottom_x - COLUMN / 2, bar_y - 0.2, bottom_x + COLUMN / 2, sheet.bottom)
+        self.falling.append((top_net, top_x, bar_y))
+        self.falling.append((bottom_net, bottom_x, bar_y))
+        return outline
+
+    # the channel
+
+    def channel(self, bottom):
+        """One metal-2 track a net; every column ends on its own net's track."""
+        nets = list(dict.fromkeys([n for n, _, _ in self.rising] + [n for n, _, _ in self.falling]))
+        for pin in PINS:
+            if pin not in nets:
+                sys.exit(f"error: pin {pin} has no column")
+        track_y = {net: bottom + 1.0 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        for net in nets:
+            xs = [x for n, x, _ in self.rising + self.falling if n == net]
+            y = track_y[net]
+            self.box(M2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+            if net in PINS:
+                self.text(M2, min(xs), y, net)
+        segments, vias = [], {}
+        for net, x, end in self.rising + self.falling:
+            y = track_y[net]
+            low, high = min(y, end) - 0.2, max(y, end) + 0.2
+            near = [s for s in segments if s[0] == net and abs(s[1] - x) < COLUMN + 0.3]
+            for other in near:
+                # a column of the same net close by: fill the gap so they make one shape
+                self.box(M3, min(x, other[1]), max(low, other[2]), max(x, other[1]), min(high, other[3]))
+            if all(abs(x - v) > 0.45 for v in vias.get(net, [])):
+                self.via2(x, y)
+                vias.setdefault(net, []).append(x)
+            self.box(M3, x - COLUMN / 2, low, x + COLUMN / 2, high)
+            segments.append((net, x, low, high))
+        clashes = [(a, b) for i, a in enumerate(segments) for b in segments[i + 1:]
+                   if a[0] != b[0] and abs(a[1] - b[1]) < COLUMN + 0.3 and a[2] < b[3] + 0.3 and b[2] < a[3] + 0.3]
+        if clashes:
+            sys.exit("error: columns too close: " + "; ".join(f"{a[0]} {a[1]:.2f} and {b[0]} {b[1]:.2f}" for a, b in clashes[:8]))
+        return bottom + 1.0 + len(nets) * TRACK_PITCH
+
+
+def main():
+    names = generate()
+    core = Core()
+    x, top = 0.0, 0.0
+    for name, rows in GROUPS:
+        outline = core.group(name, rows, names, x, 0.0)
+        x, top = outline.right + GAP, max(top, outline.top)
+    channel_top = core.channel(top + 1.5) if False else None
+    everywhere = [n for _, rows in GROUPS for row in rows for n in row[3] + row[4] + [row[5]] if n]
+    everywhere += [n for _, _, _, heads in RESISTORS for pair in heads for n in pair]
+    everywhere += [n for c in CAPACITORS for n in c[5:7]]
+    upper = top + 1.5 + len(set(everywhere)) * TRACK_PITCH + 3.0
+    x = 0.0
+    for name, width, length, heads in RESISTORS:
+        here = [n for pair in heads for n in pair]
+        internal = {n for n in here if everywhere.count(n) == here.count(n) and n not in PINS}
+        outline = core.resistor(names[("res", name)], x, upper, heads, internal)
+        x = outline.right + GAP
+    for name, w, l, columns, rows, top_net, bottom_net in CAPACITORS:
+        outline = core.capacitor(names[("cap", name)], x, upper + 2.0, top_net, bottom_net)
+        x = outline.right + GAP
+    core.channel(top + 1.5)
+    core.layout.write(str(OUT / "dr_intcore.gds"))
+    print(f"wrote {OUT / 'dr_intcore.gds'}")
+
+
+if __name__ == "__main__":
+    main()
