@@ -10,6 +10,7 @@ vsense srcr in 0
 
 * only the fit window is kept: 0.3 to 6 us after the pulse starts
 .tran 1n {t1+6u} {t1+0.3u} 20n
+.meas tran vgfb find v(xtop.vgfb) at={t1+5u}
 .control
 set wr_vecnames
 set wr_singlescale

@@ -9,9 +9,9 @@ cx16 x16 0 5p
 rsrc in vterm 50
 
 * the blocks of dr_top and dr_channel, with each loop-break pair opened by a probe
-xbias rext vref vrefb vgfb vpsh rseln rel vbn vdd 0 vrefbs vgr vgrs vpshs vgfbs dr_bias
+xbias rext vref vrefb vgfb ish 0 0 0 0 0 0 0 rseln rel vbn vdd 0 vrefbs vgr vgrs vgsh vgshs vgfbs dr_bias
 xterm in vterm rseln vdd 0 dr_term
-xcore in sum vint vintf vref vrefb vgfb vpsh rseln vbn vdd 0 dr_intcore
+xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 dr_intcore
 xx1 vint x1 x1f vrefb vbn vdd 0 dr_x1
 xx16 vint x16 x16f vrefb rel vbn vdd 0 dr_x16
 
@@ -28,8 +28,8 @@ vpbias vgrs vgr dc 0 ac 0
 ipbias 0 vgr dc 0 ac 0
 vpvrefb vrefbs vrefb dc 0 ac 0
 ipvrefb 0 vrefb dc 0 ac 0
-vpish vpshs vpsh dc 0 ac 0
-ipish 0 vpsh dc 0 ac 0
+vpish vgshs vgsh dc 0 ac 0
+ipish 0 vgsh dc 0 ac 0
 
 .control
 set wr_vecnames
@@ -90,7 +90,7 @@ alter @ipvrefb[acmag] = 0
 
 alter @vpish[acmag] = 1
 ac dec 20 1 10g
-wrdata ish_v.txt v(vpsh)
+wrdata ish_v.txt v(vgsh)
 alter @vpish[acmag] = 0
 alter @ipish[acmag] = 1
 ac dec 20 1 10g

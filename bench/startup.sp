@@ -10,7 +10,7 @@ cx16 x16 0 5p
 xtop in vterm vref rext x1 x16 vdd 0 dr_top
 .ends startup_board
 
-* the Rp and replica loops are watched by their errors, P - VREFB and SUMR - VREFB: their
+* the Rp and replica loops are watched by their errors, P - VX and SUMR - VREFB: their
 * gates follow the supply by design, so they stand still only once the ramp ends
 * the board reference is fed from the same supply: it follows VDD up to 2.35 V, then
 * regulates; in the dip it stays at 2.35 V
@@ -31,8 +31,8 @@ xc vddc refc x1c x16c startup_board
 set wr_vecnames
 set wr_singlescale
 run
-wrdata ramp10u.txt v(vdda) v(xa.xtop.vrefb) v(xa.xtop.vbn) v(xa.xtop.xbias.p)-v(xa.xtop.vrefb) v(xa.xtop.xbias.sumr)-v(xa.xtop.vrefb) v(x1a) v(x16a)
-wrdata ramp1m.txt v(vddb) v(xb.xtop.vrefb) v(xb.xtop.vbn) v(xb.xtop.xbias.p)-v(xb.xtop.vrefb) v(xb.xtop.xbias.sumr)-v(xb.xtop.vrefb) v(x1b) v(x16b)
-wrdata dip.txt v(vddc) v(xc.xtop.vrefb) v(xc.xtop.vbn) v(xc.xtop.xbias.p)-v(xc.xtop.vrefb) v(xc.xtop.xbias.sumr)-v(xc.xtop.vrefb) v(x1c) v(x16c)
+wrdata ramp10u.txt v(vdda) v(xa.xtop.vrefb) v(xa.xtop.vbn) v(xa.xtop.xbias.p)-v(xa.xtop.xbias.vx) v(xa.xtop.xbias.sumr)-v(xa.xtop.vrefb) v(x1a) v(x16a)
+wrdata ramp1m.txt v(vddb) v(xb.xtop.vrefb) v(xb.xtop.vbn) v(xb.xtop.xbias.p)-v(xb.xtop.xbias.vx) v(xb.xtop.xbias.sumr)-v(xb.xtop.vrefb) v(x1b) v(x16b)
+wrdata dip.txt v(vddc) v(xc.xtop.vrefb) v(xc.xtop.vbn) v(xc.xtop.xbias.p)-v(xc.xtop.xbias.vx) v(xc.xtop.xbias.sumr)-v(xc.xtop.vrefb) v(x1c) v(x16c)
 .endc
 .end

@@ -5,13 +5,14 @@ vboard refb 0 {vref}
 .include reference.spice
 .param q1=500p t1=2u
 
-xbias rext vref vrefb vgfb vpsh rseln rel vbn vdd 0 vrefb vgr vgr vpsh vgfb dr_bias
+xbias rext vref vrefb vgfb isha ishb 0 0 0 0 0 0 rseln rel vbn vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
 cw_vrefb vrefb 0 400f
 cw_vgfb vgfb 0 400f
-cw_vpsh vpsh 0 400f
+cw_isha isha 0 200f
+cw_ishb ishb 0 400f
 cw_vbn vbn 0 400f
-xcha ina vterm vref x1a x16a vrefb vgfb vpsh rseln rel vbn vdd 0 dr_channel
-xchb inb vterm vref x1b x16b vrefb vgfb vpsh rseln rel vbn vdd 0 dr_channel
+xcha ina vterm vref x1a x16a vrefb vgfb isha rseln rel vbn vdd 0 dr_channel
+xchb inb vterm vref x1b x16b vrefb vgfb ishb rseln rel vbn vdd 0 dr_channel
 cpada ina 0 1.5p
 cpadb inb 0 1.5p
 cx1a x1a 0 5p
@@ -33,4 +34,8 @@ rsrcb inb vterm 50
 .meas tran quiethigh max v(x16b) from={t1} to={t1+3u}
 .meas tran quietlow min v(x16b) from={t1} to={t1+3u}
 .meas tran crosstalk_mv param='1e3*max(quiethigh-quiet0, quiet0-quietlow)'
+.meas tran vrefb0 find v(vrefb) at={t1}
+.meas tran vrefbhigh max v(vrefb) from={t1} to={t1+3u}
+.meas tran vrefblow min v(vrefb) from={t1} to={t1+3u}
+.meas tran vrefb_move_mv param='1e3*max(vrefbhigh-vrefb0, vrefb0-vrefblow)'
 .end

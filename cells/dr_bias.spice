@@ -1,4 +1,4 @@
-.subckt dr_bias REXT VREF VREFB VGFB VPSH RSELN REL VBN VDD VSS VREFBS VGR VGRS VPSHS VGFBS
+.subckt dr_bias REXT VREF VREFB VGFB ISH1 ISH2 ISH3 ISH4 ISH5 ISH6 ISH7 ISH8 RSELN REL VBN VDD VSS VREFBS VGR VGRS VGSH VGSHS VGFBS
 
 * primary bias, about 2 uA from the supply, needs no start-up
 XP0 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -11,13 +11,13 @@ XP0B NB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 XN0 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vrefb buffer
-XB0 TB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 10 uA tail
-XB1 DB VREFBS TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XB2 OB VREF TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XB3 DB DB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB4 OB DB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB0 TB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 nf=30 ad=8.99 as=8.99 pd=71.98 ps=71.98 ; 60 uA tail
+XB1 DB VREFBS TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XB2 OB VREF TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XB3 DB DB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=7.25 as=7.25 pd=56.9 ps=56.9
+XB4 OB DB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=7.25 as=7.25 pd=56.9 ps=56.9
 XBP VREFB OB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=60.9 as=60.9 pd=432.18 ps=432.18 ; 1 mA at 0.65 V drop, ss
-XBL VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=20 ad=6.38 as=6.38 pd=50.38 ps=50.38 ; 40 uA bleeder, keeps gm at no load
+XBL VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=4 nf=20 ad=31.9 as=31.9 pd=226.38 ps=226.38 ; 200 uA bleeder, keeps gm at no load
 XBZ OB BZ1 VSS sky130_fd_pr__res_high_po w=0.35 l=4
 XBC0 BZ1 VREFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XBC1 BZ1 VREFB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -83,7 +83,7 @@ XBD58 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XBD59 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XBD60 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* divider, 47 units: vx at 8, vt at 24
+* divider, 48 units: vx at 8 (vrefb/6), vt at 24
 XRXA0 VX RXA_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRXA1 RXA_1 RXA_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRXA2 RXA_2 RXA_3 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
@@ -130,9 +130,10 @@ XRXC18 RXC_18 RXC_19 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRXC19 RXC_19 RXC_20 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRXC20 RXC_20 RXC_21 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRXC21 RXC_21 RXC_22 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XRXC22 RXC_22 VT VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XRXC22 RXC_22 RXC_23 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XRXC23 RXC_23 VT VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 
-* reference current, vx = 8/47 vrefb = 0.4 V across rext
+* reference current, vx = vrefb/6 = 0.39 V across rext
 XR0T TR PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 uA tail
 XR1 DR REXT TR TR sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XR2 OR VX TR TR sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -179,21 +180,71 @@ XND26 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XND27 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRN VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; vbn diode, 20 uA
 
-* ish loop, p held at vrefb so ish = vrefb/rp
-XS0 TS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1 DS P TS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2 VPSH VREFB TS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3 DS DS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS4 VPSH DS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSH P VPSHS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=10 ad=34.8 as=34.8 pd=243.48 ps=243.48 ; copy of the channel ish device
-XRP0 P RP_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; rp, 6 units
-XRP1 RP_1 RP_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XRP2 RP_2 RP_3 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XRP3 RP_3 RP_4 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XRP4 RP_4 RP_5 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XRP5 RP_5 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XSC0 VPSH VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; holds vsg of the ish copies
-XSC1 VPSH VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* ish loop: p held at vx = vrefb/6 over one unit, so ish = vrefb/(6 units) and ish x rs1 is a resistor ratio
+XS0 TS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 uA tail
+XS1 DS P TS TS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS2 OS VX TS TS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS3 DS DS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4 OS DS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS5 VGSH OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS6 VGSH PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=11.48 ps=11.48 ; 8 uA
+XSZ OS SZ1 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XSC SZ1 VGSH sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XSR DSR VGSHS P VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16 ; ish reference
+XRP0 P RP_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; rp, one unit as 2 x 2
+XRP1 RP_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XRP2 P RP_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XRP3 RP_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+* copy of a channel's ish input, so the reference drain sits where the outputs do
+XSY SRY SRG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=10 ad=34.8 as=34.8 pd=243.48 ps=243.48
+XSYC SRG DSR SRY SRY sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=34.8 as=34.8 pd=243.48 ps=243.48
+XSYR0 SRG DSR VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSYR1 SRG DSR VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+* output gates filtered to about 100 kHz: the sinks carry no loop noise into the channels
+XSF VGSHS GSF VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XSFC0 GSF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XSFC1 GSF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XSFC2 GSF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XSO1 ISH1 GSF SO1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16 ; ish sinks, one a channel
+XSO1R0 SO1 SO1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO1R1 SO1_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO1R2 SO1 SO1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO1R3 SO1_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO2 ISH2 GSF SO2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO2R0 SO2 SO2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO2R1 SO2_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO2R2 SO2 SO2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO2R3 SO2_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO3 ISH3 GSF SO3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO3R0 SO3 SO3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO3R1 SO3_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO3R2 SO3 SO3_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO3R3 SO3_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO4 ISH4 GSF SO4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO4R0 SO4 SO4_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO4R1 SO4_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO4R2 SO4 SO4_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO4R3 SO4_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO5 ISH5 GSF SO5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO5R0 SO5 SO5_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO5R1 SO5_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO5R2 SO5 SO5_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO5R3 SO5_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO6 ISH6 GSF SO6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO6R0 SO6 SO6_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO6R1 SO6_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO6R2 SO6 SO6_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO6R3 SO6_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO7 ISH7 GSF SO7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO7R0 SO7 SO7_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO7R1 SO7_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO7R2 SO7 SO7_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO7R3 SO7_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO8 ISH8 GSF SO8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO8R0 SO8 SO8_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO8R1 SO8_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO8R2 SO8 SO8_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XSO8R3 SO8_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 
 * replica t network
 * rs1r is the thevenin of 6 units to vrefb and 30 to vss: 5 units from vint = 5/6 vrefb,
@@ -240,8 +291,8 @@ XFB NR GR VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 * makes the chord resistance of mfb_r equal the channel's rm at vds = 0
 XGO VGFBS GR VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XGOS GR VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 ; 0.62 x i, the extra covers the body effect
-XRR AR VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8.184 l=4 nf=4 ad=1.78 as=1.78 pd=14.016 ps=14.016 ; 0.409 x iref, r_eff = 2.4 rext (0.408 trimmed at tt)
-XRRC SUMR VBC AR AR sky130_fd_pr__pfet_g5v0d10v5 w=8.184 l=1 nf=4 ad=1.78 as=1.78 pd=14.016 ps=14.016
+XRR AR VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9.33 l=4 nf=4 ad=2.03 as=2.03 pd=15.74 ps=15.74 ; 0.467 x iref: r_eff = rext/0.467, tau 2.0 us at tt
+XRRC SUMR VBC AR AR sky130_fd_pr__pfet_g5v0d10v5 w=9.33 l=1 nf=4 ad=2.03 as=2.03 pd=15.74 ps=15.74
 XG0 TG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG1 DG VREFB TG VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG2 OG SUMR TG VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -315,7 +366,8 @@ XT4 REL RELB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=1
 * wire estimates
 cw_vrefb VREFB VSS 200f ; wire estimate
 cw_vbn VBN VSS 200f ; wire estimate
-cw_vpsh VPSH VSS 200f ; wire estimate
+cw_vgsh VGSH VSS 30f ; wire estimate
+cw_gsf GSF VSS 200f ; wire estimate
 cw_vgfb VGFB VSS 200f ; wire estimate
 cw_rext REXT VSS 100f ; wire estimate
 cw_vbp VBP VSS 50f ; wire estimate

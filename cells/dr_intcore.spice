@@ -1,4 +1,4 @@
-.subckt dr_intcore IN SUM VINT VINTF VREF VREFB VGFB VPSH RSELN VBN VDD VSS
+.subckt dr_intcore IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS
 xamp VREF SUM VINT VBN VDD VSS dr_intamp
 * cf 44 pF, bottom plate on VINTF
 xcf1 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
@@ -131,7 +131,14 @@ xrs2 N SUM VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 * mfb returns to VREFB, not to VREF: its signal current on the VREF pin would come back
 * at VINT multiplied by the noise gain of about 150, through the board's reference impedance.
 xmfb N VGFB VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsh N VPSH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=10 ad=34.8 as=34.8 pd=243.5 ps=243.5 ; ish 65 uA
+* ish mirror, 1:1 from the bias sink on ISH; cascodes in own wells, gates on ISH, self-biased by rsh
+* the large gates keep the mirror near 0.3 % sigma
+xmshr shr shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=6 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
+xmshrc shg ISH shr shr sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
+xrsh1 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; half a unit, 0.2 V of cascode bias
+xrsh2 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+xmsh shx shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=6 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38 ; ish 65 uA
+xmshc N ISH shx shx sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
 cw_sum SUM VSS 100f ; wire estimate
 cw_m m VSS 100f ; wire estimate
 cw_n N VSS 50f ; wire estimate

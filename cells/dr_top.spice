@@ -1,12 +1,13 @@
 .subckt dr_top IN VTERM VREF REXT X1 X16 VDD VSS
 * each loop-break pair of the bias is joined here
-xbias REXT VREF VREFB VGFB VPSH RSELN REL VBN VDD VSS VREFB VGR VGR VPSH VGFB dr_bias
-xchan IN VTERM VREF X1 X16 VREFB VGFB VPSH RSELN REL VBN VDD VSS dr_channel
+* the seven unused ish sinks are held at VSS, so they draw nothing
+xbias REXT VREF VREFB VGFB ISH VSS VSS VSS VSS VSS VSS VSS RSELN REL VBN VDD VSS VREFB VGR VGR VGSH VGSH VGFB dr_bias
+xchan IN VTERM VREF X1 X16 VREFB VGFB ISH RSELN REL VBN VDD VSS dr_channel
 
 * wire estimates: bias nets run along the row of channels
 cw_vrefb VREFB VSS 200f
 cw_vgfb VGFB VSS 200f
-cw_vpsh VPSH VSS 200f
+cw_ish ISH VSS 200f
 cw_vbn VBN VSS 200f
 cw_rseln RSELN VSS 200f
 cw_rel REL VSS 200f
