@@ -1,37 +1,83 @@
 .subckt dr_x16 VINT X16 X16F VREFB REL VBN VDD VSS
-* vb16 divider 2 : 0.5 unit from vrefb, 0.47 v
-* Its 0.4 unit thevenin is part of rg: no decoupling cap on VB16. It draws 116 uA from VREFB.
-xrd1 VREFB d1 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrd2 d1 VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrd3 VB16 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrd4 VB16 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=70
-* rg = 1/8 unit to VB16, 0.525 unit with the divider
-xrg1 INN VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrg2 INN VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrg3 INN VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrg4 INN VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrg5 INN VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrg6 INN VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrg7 INN VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrg8 INN VB16 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-* rf = 9 + 0.636 units, trimmed for the cc16 divider and the loop errors
-xrf1 X16F f1 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf4 f3 f4 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf5 f4 f5 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf6 f5 f6 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf7 f6 f7 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf8 f7 f8 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf9 f8 f9 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf10 f9 INN VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf11 f9 g1 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf12 g1 INN VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf13 g1 g2 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf14 g2 g3 VSS sky130_fd_pr__res_high_po w=2.85 l=70
-xrf15 g3 INN VSS sky130_fd_pr__res_high_po w=2.85 l=70
+* vb16 reference, 1/6 of vrefb, 0.39 v
+* The 0.5 Mohm thevenin and 36 pF hold VB16F for about 18 us, so a pulse in another channel
+* that moves VREFB does not reach this one. Only the buffer input and the bias element sit here.
+xrd1 VREFB t1 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd15 t14 VB16F VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd16 VB16F b16 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd17 b16 b17 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrd18 b17 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=210
+* vb16f low-pass, 36 pF
+xcv1 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv2 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv3 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv4 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv5 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv6 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv7 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv8 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv9 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv10 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv11 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv12 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv13 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv14 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv15 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv16 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv17 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv18 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv19 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv20 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vb16 buffer, the return of rg
+* Its output impedance is part of Rg: a few ohms, inductive above the loop's crossover. No capacitor on VB16.
+xb VB16F VB16 VB16 bcomp VBN VDD VSS dr_outamp
+xrzb bcomp bz VSS sky130_fd_pr__res_high_po w=1.41 l=3
+xcb1 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb2 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb3 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb4 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb5 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb6 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb7 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb8 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb9 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb10 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb11 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb12 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* rg = 1/2 unit to VB16
+xrg1 INN VB16 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrg2 INN VB16 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+* rf = 9 + 1/6 unit
+xrf1 X16F f1 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf4 f3 f4 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf5 f4 f5 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf6 f5 f6 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf7 f6 f7 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf8 f7 f8 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf9 f8 f9 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf10 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf11 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf12 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf13 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf14 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf15 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
 * lead for the distributed rf
-xcf INN X16F sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcf INN X16F sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * cc16 20 pF, top plate on X16IN
 xcc16_1 X16IN VINT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc16_2 X16IN VINT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -45,21 +91,23 @@ xcc16_9 X16IN VINT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc16_10 X16IN VINT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc16_11 X16IN VINT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * x16in bias element, 0.12 to 0.48 na saturation, 78 to 240 mohm
-xme X16IN vge VB16 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* element replica, 1 uA in weak inversion
+xme X16IN vge VB16F VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* element replica, 1 uA in weak inversion, returned to the buffer and not to VB16F
 xmr vge vge VB16 VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
 xmp2 vge pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1 pb pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1 pb VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * hold switch, on while REL is low
-xmsw X16IN relb VB16 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsw X16IN relb VB16F VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmip relb REL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin relb REL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xa X16IN INN X16 COMP VBN VDD VSS dr_outamp
 * miller rc
 xrz COMP cz VSS sky130_fd_pr__res_high_po w=1.41 l=3
 xcc1 cz X16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* wire estimate
+* wire estimates
 cw_x16in X16IN VSS 50f
 cw_inn INN VSS 30f
+cw_vb16 VB16 VSS 30f
+cw_vb16f VB16F VSS 30f
 .ends
