@@ -24,8 +24,8 @@ xrf5 f3 f4 VSS sky130_fd_pr__res_high_po w=2.85 l=140
 xrf6 f4 INN VSS sky130_fd_pr__res_high_po w=2.85 l=140
 xa V1P INN X1 COMP VBN VDD VSS dr_outamp
 * miller rc
-xrz COMP cz VSS sky130_fd_pr__res_high_po w=1.41 l=3
-* nine units against one in x16: equal loop crossovers
+xrz COMP cz VSS sky130_fd_pr__res_high_po w=1.41 l=6
+* twelve units against one larger unit in x16: equal loop crossovers
 xcc1 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc2 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc3 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -35,6 +35,9 @@ xcc6 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc7 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc8 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcc9 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcc10 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcc11 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcc12 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * wire estimate
 cw_inn INN VSS 30f
 .ends

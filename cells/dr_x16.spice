@@ -104,7 +104,7 @@ xmin relb REL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.12
 xa X16IN INN X16 COMP VBN VDD VSS dr_outamp
 * miller rc
 xrz COMP cz VSS sky130_fd_pr__res_high_po w=1.41 l=3
-xcc1 cz X16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcc1 cz X16 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 * wire estimates
 cw_x16in X16IN VSS 50f
 cw_inn INN VSS 30f
