@@ -26,18 +26,18 @@ xa V1P INN X1 COMP VBN VDD VSS dr_outamp
 * miller rc
 xrz COMP cz VSS sky130_fd_pr__res_high_po w=1.41 l=6
 * twelve units against one larger unit in x16: equal loop crossovers
-xcc1 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc2 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc3 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc4 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc5 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc6 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc7 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc8 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc9 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc10 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc11 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc12 cz X1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcc1 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc2 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc3 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc4 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc5 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc6 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc7 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc8 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc9 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc10 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc11 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcc12 cz X1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * wire estimate
 cw_inn INN VSS 30f
 .ends

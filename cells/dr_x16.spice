@@ -45,37 +45,30 @@ xcv20 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Its output impedance is part of Rg: a few ohms, inductive above the loop's crossover. No capacitor on VB16.
 xb VB16F VB16 VB16 bcomp VBN VDD VSS dr_outamp
 xrzb bcomp bz VSS sky130_fd_pr__res_high_po w=1.41 l=3
-xcb1 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb2 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb3 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb4 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb5 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb6 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb7 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb8 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb9 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb10 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb11 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcb12 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcb1 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcb2 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcb3 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcb4 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcb5 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * rg = 1/2 unit to VB16
-xrg1 INN VB16 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrg2 INN VB16 VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrg1 INN VB16 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrg2 INN VB16 VSS sky130_fd_pr__res_high_po w=8 l=70
 * rf = 9 + 1/6 unit
-xrf1 X16F f1 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf4 f3 f4 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf5 f4 f5 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf6 f5 f6 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf7 f6 f7 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf8 f7 f8 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf9 f8 f9 VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf10 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf11 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf12 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf13 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf14 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
-xrf15 f9 INN VSS sky130_fd_pr__res_high_po w=5.7 l=70
+xrf1 X16F f1 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf4 f3 f4 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf5 f4 f5 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf6 f5 f6 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf7 f6 f7 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf8 f7 f8 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf9 f8 f9 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf10 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf11 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf12 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf13 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf14 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf15 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
 * lead for the distributed rf
 xcf INN X16F sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * cc16 20 pF, top plate on X16IN
@@ -104,7 +97,7 @@ xmin relb REL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.12
 xa X16IN INN X16 COMP VBN VDD VSS dr_outamp
 * miller rc
 xrz COMP cz VSS sky130_fd_pr__res_high_po w=1.41 l=3
-xcc1 cz X16 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xcc1 cz X16 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 * wire estimates
 cw_x16in X16IN VSS 50f
 cw_inn INN VSS 30f
