@@ -53,7 +53,7 @@ xcb5 bz VB16 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * rg = 1/2 unit to VB16
 xrg1 INN VB16 VSS sky130_fd_pr__res_high_po w=8 l=70
 xrg2 INN VB16 VSS sky130_fd_pr__res_high_po w=8 l=70
-* rf = 9 + 1/6 unit
+* rf = 9 + 2/7 unit, trimmed for the cc16 divider and the loop errors
 xrf1 X16F f1 VSS sky130_fd_pr__res_high_po w=8 l=70
 xrf2 f1 f2 VSS sky130_fd_pr__res_high_po w=8 l=70
 xrf3 f2 f3 VSS sky130_fd_pr__res_high_po w=8 l=70
@@ -63,12 +63,20 @@ xrf6 f5 f6 VSS sky130_fd_pr__res_high_po w=8 l=70
 xrf7 f6 f7 VSS sky130_fd_pr__res_high_po w=8 l=70
 xrf8 f7 f8 VSS sky130_fd_pr__res_high_po w=8 l=70
 xrf9 f8 f9 VSS sky130_fd_pr__res_high_po w=8 l=70
-xrf10 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
-xrf11 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
-xrf12 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
-xrf13 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
-xrf14 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
-xrf15 f9 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf10 f9 r1 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf11 r1 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf12 f9 r2 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf13 r2 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf14 f9 r3 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf15 r3 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf16 f9 r4 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf17 r4 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf18 f9 r5 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf19 r5 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf20 f9 r6 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf21 r6 INN VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf22 f9 r7 VSS sky130_fd_pr__res_high_po w=8 l=70
+xrf23 r7 INN VSS sky130_fd_pr__res_high_po w=8 l=70
 * lead for the distributed rf
 xcf INN X16F sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * cc16 20 pF, top plate on X16IN
