@@ -4,7 +4,7 @@ xmb vbp VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58
 xmpb vbp vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 * tail 200 uA, vdsat near 0.15 v: the pair's gm sets x16's white noise
 xmt tail vbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=20 ad=63.8 as=63.8 pd=446.38 ps=446.38
-* input pair, well at the common source, short for gm at the old gate area
+* input pair, well at the common source, 400 um2 a side
 xm1 d1 INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=20 ad=63.8 as=63.8 pd=446.38 ps=446.38
 xm2 COMP INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=20 ad=63.8 as=63.8 pd=446.38 ps=446.38
 * mirror load, long: low gm against the pair for its noise and offset

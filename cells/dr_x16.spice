@@ -92,6 +92,8 @@ xcc16_9 X16IN VINT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc16_10 X16IN VINT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc16_11 X16IN VINT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * x16in bias element, 0.12 to 0.48 na saturation, 78 to 240 mohm
+* It returns to VB16F, apart from Rg's return: on a node that carries Rg's current, X16IN follows
+* the output and the amplifier's offset reaches X16 about 78 times instead of 19.
 xme X16IN vge VB16F VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * element replica, 1 uA in weak inversion, returned to the buffer and not to VB16F
 xmr vge vge VB16 VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
