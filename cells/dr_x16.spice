@@ -1,26 +1,19 @@
 .subckt dr_x16 VINT X16 X16F VREFB REL VBN VDD VSS
-* vb16 reference, 1/6 of vrefb, 0.39 v
-* The 0.5 Mohm thevenin and 36 pF hold VB16F for about 18 us, so a pulse in another channel
-* that moves VREFB does not reach this one. Only the buffer input and the bias element sit here.
-xrd1 VREFB t1 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd13 t12 t13 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd14 t13 t14 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd15 t14 VB16F VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd16 VB16F b16 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd17 b16 b17 VSS sky130_fd_pr__res_high_po w=0.35 l=210
-xrd18 b17 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=210
-* vb16f low-pass, 36 pF
+* vb16 reference, 1/6 of vrefb, 0.39 v, 23 uA
+xrd1 VREFB t1 VSS sky130_fd_pr__res_high_po w=1 l=52
+xrd2 t1 t2 VSS sky130_fd_pr__res_high_po w=1 l=52
+xrd3 t2 t3 VSS sky130_fd_pr__res_high_po w=1 l=52
+xrd4 t3 t4 VSS sky130_fd_pr__res_high_po w=1 l=52
+xrd5 t4 vb16d VSS sky130_fd_pr__res_high_po w=1 l=52
+xrd6 vb16d VSS VSS sky130_fd_pr__res_high_po w=1 l=52
+* vb16f low-pass, 600 k against 36 pF
+* About 22 us, so a pulse in another channel that moves VREFB does not reach this one. Only the
+* buffer input and the bias element sit on VB16F. The filter is shorted while REL is low, so that
+* VB16F has settled when X16IN is released.
+xrl1 vb16d l1 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrl2 l1 l2 VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xrl3 l2 VB16F VSS sky130_fd_pr__res_high_po w=0.35 l=210
+xmlp vb16d relb VB16F VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcv1 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcv2 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcv3 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
