@@ -1,18 +1,22 @@
 .subckt dr_intamp INP INN OUT VBN VDD VSS
-* input pair, 1000 um^2 each for 1/f and offset, weak inversion for noise
-xm1 d1 INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=20 ad=159.5 as=159.5 pd=1106 ps=1106
-xm2 x INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=1 nf=20 ad=159.5 as=159.5 pd=1106 ps=1106
-xm5 tail VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=250 l=2 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5 ; 25 x 20 uA
-* mirror load, same density as m6 so x rests at d1
-xm3 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=8 ad=36.25 as=36.25 pd=252.9 ps=252.9
-xm4 x d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=8 ad=36.25 as=36.25 pd=252.9 ps=252.9
-* output stage, m6 sources 5 mA peak
-xm6 OUT x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=540 l=1 nf=18 ad=87 as=87 pd=605.8 ps=605.8
+* input pair, 3000 um^2 each for offset and 1/f, near weak inversion at 600 uA for noise
+xm1 d1 INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=1.5 nf=200 ad=292.9 as=292.9 pd=2079 ps=2079
+xm2 x INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=1.5 nf=200 ad=292.9 as=292.9 pd=2079 ps=2079
+xm5 tail VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 nf=60 ad=89.9 as=89.9 pd=638 ps=638 ; 60 x 20 uA
+* mirror load, gm a quarter of the pair's
+* its overdrive is held to about 0.3 V at ss_cold so the pair keeps 0.4 V of drain headroom at 3.0 V.
+xm3 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=460 l=2 nf=46 ad=69.6 as=69.6 pd=493.9 ps=493.9
+xm4 x d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=460 l=2 nf=46 ad=69.6 as=69.6 pd=493.9 ps=493.9
+* output stage, m6 at the load's density so x rests at d1
+* m6 carries m7's current less ISH and the x1 input current, about 730 uA.
+xm6 OUT x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=550 l=2 nf=55 ad=81.2 as=81.2 pd=576.2 ps=576.2
 xm7 OUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=450 l=2 nf=45 ad=66.7 as=66.7 pd=473.3 ps=473.3 ; 45 x 20 uA
-* miller rc, 3.6 pF
-xrz x z VSS sky130_fd_pr__res_high_po w=2.85 l=5
+* miller rc, 7.2 pF, zero near the loop crossover
+xrz x z VSS sky130_fd_pr__res_high_po w=2.85 l=10
 xcc1 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc3 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc4 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cw_x x VSS 50f ; wire estimate
 cw_out OUT VSS 100f ; wire estimate
 .ends dr_intamp
