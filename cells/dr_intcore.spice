@@ -26,18 +26,18 @@ xcf22 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
 xcf23 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
 xcf24 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
 xcf25 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-* pre-integration, r1a 285, r1b 22.1 ohm, ccomp 145 pF
+* pre-integration, r1a 283, r1b 22.0 ohm, ccomp 145 pF
 * ccomp spreads the charging current of cf so the amplifier does not slew at 500 pC.
-xr1a1 IN m VSS sky130_fd_pr__res_high_po w=5.73 l=8.77
-xr1a2 IN m VSS sky130_fd_pr__res_high_po w=5.73 l=8.77
-xr1b1 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.845
-xr1b2 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.845
-xr1b3 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.845
-xr1b4 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.845
-xr1b5 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.845
-xr1b6 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.845
-xr1b7 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.845
-xr1b8 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.845
+xr1a1 IN m VSS sky130_fd_pr__res_high_po w=5.73 l=8.715
+xr1a2 IN m VSS sky130_fd_pr__res_high_po w=5.73 l=8.715
+xr1b1 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
+xr1b2 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
+xr1b3 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
+xr1b4 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
+xr1b5 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
+xr1b6 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
+xr1b7 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
+xr1b8 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
 xcc1 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -119,7 +119,7 @@ xcc78 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc79 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc80 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * r1 range leg, r1 x0.85 when RSELN low
-xr1x IN sx VSS sky130_fd_pr__res_high_po w=2.85 l=13.5
+xr1x IN sx VSS sky130_fd_pr__res_high_po w=2.85 l=13.42
 xmr1x sx RSELN SUM VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=43.5 as=43.5 pd=301.7 ps=301.7
 * t feedback, rs1 5 units, rs2 1 unit
 xrs11 VINTF n1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
