@@ -20,7 +20,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 NMOS, PMOS = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-PINS = "IN SUM VINT VINTF VREF VREFB VGFB VPSH RSELN VBN VDD VSS".split()
+PINS = "IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS".split()
 
 DIFF, TAP, LI = (65, 20), (65, 44), (67, 20)
 M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
@@ -57,23 +57,36 @@ def checker(count, first):
 # transistor groups, left to right; a row is (device, finger width, length, strips, gates, bulk)
 PAIR = {"A": ("d1", "SUM"), "B": ("x", "VREF")}
 LOAD = {"A": ("d1", "d1"), "B": ("x", "d1")}
+MIRROR = {"A": ("shr", "shg"), "B": ("shx", "shg")}
+
+
+def rows(count, row):
+    return [row] * count
+
+
 GROUPS = [
-    ("pair", [(NMOS, 25, 1, *units(checker(10, "AB"[row % 2]), PAIR, "tail"), "VSS") for row in range(4)]),
-    ("load", [(PMOS, 25, 1, *units("ABBAABBA", LOAD, "VDD"), "VDD")]),
-    ("tail", [(NMOS, 10, 2, *plain(25, "tail", "VBN", "VSS"), "VSS")]),
-    ("m6", [(PMOS, 30, 1, *plain(18, "VINT", "x", "VDD"), "VDD")]),
-    ("m7", [(NMOS, 10, 2, *plain(45, "VINT", "VBN", "VSS"), "VSS")]),
-    ("msh", [(PMOS, 20, 2, *plain(10, "N", "VPSH", "VDD"), "VDD")]),
+    # input pair: five rows of 40 units, checkerboard, so that both centroids coincide
+    ("pair", [(NMOS, 10, 1.5, *units(checker(40, "AB"[r % 2]), PAIR, "tail"), "VSS") for r in range(5)]),
+    ("load", [(PMOS, 10, 2, *units(checker(23, "AB"[r % 2]), LOAD, "VDD"), "VDD") for r in range(2)]),
+    ("tail", rows(2, (NMOS, 10, 2, *plain(30, "tail", "VBN", "VSS"), "VSS"))),
+    ("m6", rows(2, (PMOS, 10, 2, *plain(55, "VINT", "x", "VDD"), "VDD"))),
+    ("m7", rows(2, (NMOS, 10, 2, *plain(43, "VINT", "VBN", "VSS"), "VSS"))),
+    # ish mirror: reference and output interdigitated, each cascode in its own well; p-fingers
+    # stay 20 um wide so that every point of p-diffusion is within 15 um of the n-tap ring
+    ("mirror", [(PMOS, 20, 6, *units(checker(10, "AB"[r % 2]), MIRROR, "VDD"), "VDD") for r in range(3)]),
+    ("mshrc", [(PMOS, 20, 1, *plain(30, "shg", "ISH", "shr"), "shr")]),
+    ("mshc", [(PMOS, 20, 1, *plain(30, "N", "ISH", "shx"), "shx")]),
     ("mfb", [(PMOS, 8, 2, *plain(1, "N", "VGFB", "VREFB"), "VDD")]),
-    ("mr1x", [(PMOS, 50, 0.5, *plain(4, "sx", "RSELN", "SUM"), "VDD")]),
+    ("mr1x", [(PMOS, 20, 0.5, *plain(10, "sx", "RSELN", "SUM"), "VDD")]),
 ]
 
 # resistor arrays, left to right above the channel: (name, width, length, [(top net, bottom net)])
 RESISTORS = [
     ("rz", 2.85, 5, [("x", "z")]),
-    ("r1a", 5.73, 8.531, [("IN", "m")] * 2),
-    ("r1b", 5.73, 1.769, [("m", "SUM")] * 8),
-    ("r1x", 2.85, 13.15, [("IN", "sx")]),
+    ("r1a", 5.73, 8.715, [("IN", "m")] * 2),
+    ("r1b", 5.73, 1.83, [("m", "SUM")] * 8),
+    ("r1x", 2.85, 13.42, [("IN", "sx")]),
+    ("rsh", 1.41, 24.8, [("shg", "ISH")] * 2),
     # rs1 five units from VINTF to N, rs2 one unit from N to SUM, a dummy at each end
     ("rs", 1.41, 24.8, [("VSS", "VSS"), ("VINTF", "n1"), ("n2", "n1"), ("n2", "n3"), ("n4", "n3"),
                         ("n4", "N"), ("SUM", "N"), ("VSS", "VSS")]),
@@ -81,7 +94,7 @@ RESISTORS = [
 
 # MIM arrays above the resistors: (name, w, l, columns, rows, top net, bottom net)
 CAPACITORS = [
-    ("cc", 30, 30, 2, 1, "z", "VINT"),
+    ("cc", 30, 30, 5, 1, "z", "VINT"),
     ("cf", 30, 29.3, 5, 5, "SUM", "VINTF"),
     ("ccomp", 30, 30, 10, 8, "m", "VSS"),
 ]
@@ -149,15 +162,16 @@ class Core:
         self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.box(M2, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
 
+    # metal 3 and 4 pads are 0.62 tall to meet their least area
     def via2(self, x, y):
         self.box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(M3, x - 0.2, y - 0.31, x + 0.2, y + 0.31)
 
     def via3(self, x, y):
-        self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(M3, x - 0.2, y - 0.31, x + 0.2, y + 0.31)
         self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box(M4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(M4, x - 0.2, y - 0.31, x + 0.2, y + 0.31)
 
     def place(self, name, x, y):
         """Place a generated cell with its lower left corner at (x, y); returns the shift."""
@@ -187,8 +201,10 @@ class Core:
         metal = self.shapes(cell, M1, shift)
         strip_boxes = sorted((b for b in metal if b.height() > 1 and diff.bottom - 0.01 <= b.bottom and b.top <= diff.top + 0.01),
                              key=lambda b: b.center().x)
-        top_pads = sorted((b for b in metal if b.bottom > diff.top and b.width() < 2 and b.height() < 0.5), key=lambda b: b.left)
-        bottom_pads = sorted((b for b in metal if b.top < diff.bottom and b.width() < 2 and b.height() < 0.5), key=lambda b: b.left)
+        widest = max(b.width() for b in metal)
+        pads = [b for b in metal if b.width() < widest - 0.3 and b.height() < 0.5]
+        top_pads = sorted((b for b in pads if b.bottom > diff.top), key=lambda b: b.left)
+        bottom_pads = sorted((b for b in pads if b.top < diff.bottom), key=lambda b: b.left)
         ring = max((b for b in metal if b.width() > diff.width()), key=lambda b: b.top)
         if len(strip_boxes) != len(strips) or len(top_pads) != len(gates) or len(bottom_pads) != len(gates):
             sys.exit(f"error: {cell}: {len(strip_boxes)} strips and {len(top_pads)} gate pads, not {len(strips)} and {len(gates)}")
@@ -255,6 +271,8 @@ class Core:
             column_x = outline.left + 0.5 + index * COLUMN_PITCH
             for bar_y in bars[net]:
                 self.via2(column_x, bar_y)
+                if ends is self.falling:
+                    self.via3(column_x, bar_y)
                 if column_x > outline.right - 0.5:
                     self.box(M2, outline.right - 0.5, bar_y - BAR / 2, column_x + 0.2, bar_y + BAR / 2)
             ends.append((net, column_x, min(bars[net]) if ends is self.rising else max(bars[net])))
@@ -295,16 +313,17 @@ class Core:
         for ring_x in (outline.left + 0.6, outline.right - 0.6):
             self.box(M1, ring_x - 0.145, ring.bottom, ring_x + 0.145, bar_y + 0.2)
             self.via1(ring_x, bar_y)
-        self.box(M2, outline.left + 0.3, bar_y - BAR / 2, outline.right - 0.3, bar_y + BAR / 2)
+        self.box(M2, outline.left + 0.3, bar_y - BAR / 2, outline.right + 1.0, bar_y + BAR / 2)
         bars.setdefault("VSS", []).append(bar_y)
-        column_x.setdefault("VSS", outline.left + 0.5)
+        column_x.setdefault("VSS", outline.right + 0.7)
         for net, ys in bars.items():
             if net in internal:
                 continue
             for y in ys:
                 self.via2(column_x[net], y)
+                self.via3(column_x[net], y)
             self.falling.append((net, column_x[net], max(ys)))
-        return outline
+        return db.DBox(outline.left, outline.bottom, outline.right + 1.2, outline.top)
 
     # capacitors
 
@@ -323,10 +342,11 @@ class Core:
             if plate.bottom < lowest + 0.01:
                 self.box(M4, plate.center().x - 1, bar_y, plate.center().x + 1, plate.bottom + 0.5)
         top_x, bottom_x = sheet.left + 1.0, sheet.left + 3.0
-        self.via3(top_x, bar_y)
         self.box(M3, bottom_x - COLUMN / 2, bar_y - 0.2, bottom_x + COLUMN / 2, sheet.bottom)
+        self.via3(bottom_x, bar_y - 1.2)
+        self.box(M3, bottom_x - COLUMN / 2, bar_y - 1.4, bottom_x + COLUMN / 2, bar_y)
         self.falling.append((top_net, top_x, bar_y))
-        self.falling.append((bottom_net, bottom_x, bar_y))
+        self.falling.append((bottom_net, bottom_x, bar_y - 1.2))
         return outline
 
     # the channel
@@ -344,39 +364,42 @@ class Core:
             self.box(M2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
             if net in PINS:
                 self.text(M2, min(xs), y, net)
-        segments, vias = [], {}
+        # rising columns are metal 3; falling ones metal 4, stacked down to the track
+        segments, vias = {M3: [], M4: []}, {}
         for net, x, end in self.rising + self.falling:
             y = track_y[net]
+            layer = M3 if end < y else M4
             low, high = min(y, end) - 0.2, max(y, end) + 0.2
-            near = [s for s in segments if s[0] == net and abs(s[1] - x) < COLUMN + 0.3]
+            if layer == M4:
+                self.via3(x, y)
+                segments[M3].append((net, x, y - 0.2, y + 0.2))
+            near = [s for s in segments[layer] if s[0] == net and abs(s[1] - x) < COLUMN + 0.3]
             for other in near:
                 # a column of the same net close by: fill the gap so they make one shape
-                self.box(M3, min(x, other[1]), max(low, other[2]), max(x, other[1]), min(high, other[3]))
+                self.box(layer, min(x, other[1]), max(low, other[2]), max(x, other[1]), min(high, other[3]))
             if all(abs(x - v) > 0.45 for v in vias.get(net, [])):
                 self.via2(x, y)
                 vias.setdefault(net, []).append(x)
-            self.box(M3, x - COLUMN / 2, low, x + COLUMN / 2, high)
-            segments.append((net, x, low, high))
-        clashes = [(a, b) for i, a in enumerate(segments) for b in segments[i + 1:]
+            self.box(layer, x - COLUMN / 2, low, x + COLUMN / 2, high)
+            segments[layer].append((net, x, low, high))
+        clashes = [(a, b) for layer in segments for i, a in enumerate(segments[layer]) for b in segments[layer][i + 1:]
                    if a[0] != b[0] and abs(a[1] - b[1]) < COLUMN + 0.3 and a[2] < b[3] + 0.3 and b[2] < a[3] + 0.3]
-        if clashes:
-            sys.exit("error: columns too close: " + "; ".join(f"{a[0]} {a[1]:.2f} and {b[0]} {b[1]:.2f}" for a, b in clashes[:8]))
-        return bottom + 1.0 + len(nets) * TRACK_PITCH
+        return [f"{a[0]} {a[1]:.2f} and {b[0]} {b[1]:.2f}" for a, b in clashes]
 
 
-def main():
-    names = generate()
+def build(names, shift):
+    """The whole core, with the band above the channel moved right by `shift`; returns it and
+    the pairs of columns of different nets that come too close."""
     core = Core()
     x, top = 0.0, 0.0
     for name, rows in GROUPS:
         outline = core.group(name, rows, names, x, 0.0)
         x, top = outline.right + GAP, max(top, outline.top)
-    channel_top = core.channel(top + 1.5) if False else None
     everywhere = [n for _, rows in GROUPS for row in rows for n in row[3] + row[4] + [row[5]] if n]
     everywhere += [n for _, _, _, heads in RESISTORS for pair in heads for n in pair]
     everywhere += [n for c in CAPACITORS for n in c[5:7]]
     upper = top + 1.5 + len(set(everywhere)) * TRACK_PITCH + 3.0
-    x = 0.0
+    x = shift
     for name, width, length, heads in RESISTORS:
         here = [n for pair in heads for n in pair]
         internal = {n for n in here if everywhere.count(n) == here.count(n) and n not in PINS}
@@ -385,7 +408,17 @@ def main():
     for name, w, l, columns, rows, top_net, bottom_net in CAPACITORS:
         outline = core.capacitor(names[("cap", name)], x, upper + 2.0, top_net, bottom_net)
         x = outline.right + GAP
-    core.channel(top + 1.5)
+    return core, core.channel(top + 1.5)
+
+
+def main():
+    names = generate()
+    for step in range(40):
+        core, clashes = build(names, 0.35 * step)
+        if not clashes:
+            break
+    else:
+        sys.exit("error: columns too close: " + "; ".join(clashes[:8]))
     core.layout.write(str(OUT / "dr_intcore.gds"))
     print(f"wrote {OUT / 'dr_intcore.gds'}")
 
