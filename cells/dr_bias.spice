@@ -286,7 +286,7 @@ XRTB27 RTB_27 RTB_28 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRTB28 RTB_28 RTB_29 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRTB29 RTB_29 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRS2 NR SUMR VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XFB NR GR VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mfb replica
+XFB NR GR VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; mfb replica
 * the replica's n sits i x rs2 below vrefb; offsetting its gate by about half of that
 * makes the chord resistance of mfb_r equal the channel's rm at vds = 0
 XGO VGFBS GR VSS sky130_fd_pr__res_high_po w=1.41 l=24.8

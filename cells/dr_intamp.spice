@@ -7,11 +7,11 @@ xm5 tail VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 nf=60 ad=89.9 as=89.
 * its overdrive is held to about 0.3 V at ss_cold so the pair keeps 0.4 V of drain headroom at 3.0 V.
 xm3 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=460 l=2 nf=46 ad=69.6 as=69.6 pd=493.9 ps=493.9
 xm4 x d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=460 l=2 nf=46 ad=69.6 as=69.6 pd=493.9 ps=493.9
-* output stage, m6 at the load's density so x rests at d1
-* m6 carries m7's current less ISH and the x1 input current, about 1.45 mA; it is wide so that
-* the 500 pC peak does not pull x down into the pair's headroom.
+* output stage
+* m6 carries m7's current less ISH and the x1 input current, about 1.17 mA, at 0.8 of the load's
+* density; it is this wide so that the 500 pC peak does not pull x down into the pair's headroom.
 xm6 OUT x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1100 l=2 nf=110 ad=162.4 as=162.4 pd=1152 ps=1152
-xm7 OUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=860 l=2 nf=86 ad=127.6 as=127.6 pd=905.5 ps=905.5 ; 86 x 20 uA
+xm7 OUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=720 l=2 nf=72 ad=106.8 as=106.8 pd=758.2 ps=758.2 ; 72 x 20 uA
 * miller rc, 9 pF, zero near the loop crossover
 xrz x z VSS sky130_fd_pr__res_high_po w=2.85 l=5
 xcc1 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30

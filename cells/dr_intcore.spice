@@ -130,7 +130,7 @@ xrs15 n4 N VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 xrs2 N SUM VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 * mfb returns to VREFB, not to VREF: its signal current on the VREF pin would come back
 * at VINT multiplied by the noise gain of about 150, through the board's reference impedance.
-xmfb N VGFB VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfb N VGFB VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide enough that VGFB keeps 0.3 V from VSS at ss, 3.6 V, -40 C
 * ish mirror, 1:1 from the bias sink on ISH; cascodes in own wells, gates on ISH, self-biased by rsh
 * the large gates keep the mirror near 0.3 % sigma
 xmshr shr shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=6 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
