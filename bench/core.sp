@@ -1,4 +1,4 @@
-dualrange core: loop gain of the integrator on the drawn core, with its input network and the loads of both output stages
+dualrange core: the drawn core's rest level and integrator loop gain, with its input network and the loads of both output stages
 * the drawn core comes with the sign-off netlist; the blocks around it are schematics
 .include ../cells/dr_intcore.spice
 .include ../cells/dr_intamp.spice
@@ -15,7 +15,7 @@ cx1 x1 0 5p
 cx16 x16 0 5p
 rsrc in vterm 50
 
-xbias rext vref vrefb vgfb ish 0 0 0 0 0 0 0 rseln rel vbn vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
+xbias rext vref vrefb vgfb ish 0 0 0 0 0 0 0 rseln rel vbn vdd vdd vdd vdd vdd vdd vdd vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
 xterm in vterm rseln vdd 0 dr_term
 xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 dr_intcore
 xx1 vint x1 x1 vrefb vbn vdd 0 dr_x1
@@ -28,6 +28,9 @@ ipint 0 vint dc 0 ac 0
 .control
 set wr_vecnames
 set wr_singlescale
+op
+let vint_rest = v(vint)
+print vint_rest
 alter @vpint[acmag] = 1
 ac dec 20 1 10g
 wrdata int_v.txt v(vint)

@@ -25,11 +25,10 @@ rvss7 vss6 vss7 0.05
 rvdd8 vdd7 vdd8 0.05
 rvss8 vss7 vss8 0.05
 
-xbias rext vref vrefb vgfb ish1 ish2 ish3 ish4 ish5 ish6 ish7 ish8 rseln rel vbn vdd0 vss0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
+xbias rext vref vrefb vgfb ish1 ish2 ish3 ish4 ish5 ish6 ish7 ish8 rseln rel vbn1 vbn2 vbn3 vbn4 vbn5 vbn6 vbn7 vbn8 vdd0 vss0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
 * bias lines along the row
 cw_vrefb vrefb vss0 800f
 cw_vgfb vgfb vss0 800f
-cw_vbn vbn vss0 800f
 cw_rseln rseln vss0 800f
 cw_rel rel vss0 800f
 
@@ -42,8 +41,9 @@ fq1 0 q1 vsense1 1
 cq1 q1 0 1p
 rq1 q1 0 1g
 cpad1 in1 vss1 1.5p
-xch1 in1 vterm vref x1_1 x16_1 vrefb vgfb ish1 rseln rel vbn vdd1 vss1 dr_channel
+xch1 in1 vterm vref x1_1 x16_1 vrefb vgfb ish1 rseln rel vbn1 vdd1 vss1 dr_channel
 cw_ish1 ish1 vss0 200f
+cw_vbn1 vbn1 vss0 200f
 cx1_1 x1_1 0 5p
 cx16_1 x16_1 0 5p
 rsrc2 srcb s2 50
@@ -52,8 +52,9 @@ fq2 0 q2 vsense2 1
 cq2 q2 0 1p
 rq2 q2 0 1g
 cpad2 in2 vss2 1.5p
-xch2 in2 vterm vref x1_2 x16_2 vrefb vgfb ish2 rseln rel vbn vdd2 vss2 dr_channel
+xch2 in2 vterm vref x1_2 x16_2 vrefb vgfb ish2 rseln rel vbn2 vdd2 vss2 dr_channel
 cw_ish2 ish2 vss0 200f
+cw_vbn2 vbn2 vss0 200f
 cx1_2 x1_2 0 5p
 cx16_2 x16_2 0 5p
 rsrc3 srcb s3 50
@@ -62,8 +63,9 @@ fq3 0 q3 vsense3 1
 cq3 q3 0 1p
 rq3 q3 0 1g
 cpad3 in3 vss3 1.5p
-xch3 in3 vterm vref x1_3 x16_3 vrefb vgfb ish3 rseln rel vbn vdd3 vss3 dr_channel
+xch3 in3 vterm vref x1_3 x16_3 vrefb vgfb ish3 rseln rel vbn3 vdd3 vss3 dr_channel
 cw_ish3 ish3 vss0 200f
+cw_vbn3 vbn3 vss0 200f
 cx1_3 x1_3 0 5p
 cx16_3 x16_3 0 5p
 rsrc4 srcb s4 50
@@ -72,8 +74,9 @@ fq4 0 q4 vsense4 1
 cq4 q4 0 1p
 rq4 q4 0 1g
 cpad4 in4 vss4 1.5p
-xch4 in4 vterm vref x1_4 x16_4 vrefb vgfb ish4 rseln rel vbn vdd4 vss4 dr_channel
+xch4 in4 vterm vref x1_4 x16_4 vrefb vgfb ish4 rseln rel vbn4 vdd4 vss4 dr_channel
 cw_ish4 ish4 vss0 200f
+cw_vbn4 vbn4 vss0 200f
 cx1_4 x1_4 0 5p
 cx16_4 x16_4 0 5p
 rsrc5 srcb s5 50
@@ -82,8 +85,9 @@ fq5 0 q5 vsense5 1
 cq5 q5 0 1p
 rq5 q5 0 1g
 cpad5 in5 vss5 1.5p
-xch5 in5 vterm vref x1_5 x16_5 vrefb vgfb ish5 rseln rel vbn vdd5 vss5 dr_channel
+xch5 in5 vterm vref x1_5 x16_5 vrefb vgfb ish5 rseln rel vbn5 vdd5 vss5 dr_channel
 cw_ish5 ish5 vss0 200f
+cw_vbn5 vbn5 vss0 200f
 cx1_5 x1_5 0 5p
 cx16_5 x16_5 0 5p
 rsrc6 srcb s6 50
@@ -92,8 +96,9 @@ fq6 0 q6 vsense6 1
 cq6 q6 0 1p
 rq6 q6 0 1g
 cpad6 in6 vss6 1.5p
-xch6 in6 vterm vref x1_6 x16_6 vrefb vgfb ish6 rseln rel vbn vdd6 vss6 dr_channel
+xch6 in6 vterm vref x1_6 x16_6 vrefb vgfb ish6 rseln rel vbn6 vdd6 vss6 dr_channel
 cw_ish6 ish6 vss0 200f
+cw_vbn6 vbn6 vss0 200f
 cx1_6 x1_6 0 5p
 cx16_6 x16_6 0 5p
 rsrc7 srcb s7 50
@@ -102,8 +107,9 @@ fq7 0 q7 vsense7 1
 cq7 q7 0 1p
 rq7 q7 0 1g
 cpad7 in7 vss7 1.5p
-xch7 in7 vterm vref x1_7 x16_7 vrefb vgfb ish7 rseln rel vbn vdd7 vss7 dr_channel
+xch7 in7 vterm vref x1_7 x16_7 vrefb vgfb ish7 rseln rel vbn7 vdd7 vss7 dr_channel
 cw_ish7 ish7 vss0 200f
+cw_vbn7 vbn7 vss0 200f
 cx1_7 x1_7 0 5p
 cx16_7 x16_7 0 5p
 rsrc8 srcq s8 50
@@ -112,8 +118,9 @@ fq8 0 q8 vsense8 1
 cq8 q8 0 1p
 rq8 q8 0 1g
 cpad8 in8 vss8 1.5p
-xch8 in8 vterm vref x1_8 x16_8 vrefb vgfb ish8 rseln rel vbn vdd8 vss8 dr_channel
+xch8 in8 vterm vref x1_8 x16_8 vrefb vgfb ish8 rseln rel vbn8 vdd8 vss8 dr_channel
 cw_ish8 ish8 vss0 200f
+cw_vbn8 vbn8 vss0 200f
 cx1_8 x1_8 0 5p
 cx16_8 x16_8 0 5p
 

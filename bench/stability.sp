@@ -9,7 +9,7 @@ cx16 x16 0 5p
 rsrc in vterm 50
 
 * the blocks of dr_top and dr_channel, with each loop-break pair opened by a probe
-xbias rext vref vrefb vgfb ish 0 0 0 0 0 0 0 rseln rel vbn vdd 0 vrefbs vgr vgrs vgsh vgshs vgfbs dr_bias
+xbias rext vref vrefb vgfb ish 0 0 0 0 0 0 0 rseln rel vbn vdd vdd vdd vdd vdd vdd vdd vdd 0 vrefbs vgr vgrs vgsh vgshs vgfbs dr_bias
 xterm in vterm rseln vdd 0 dr_term
 xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 dr_intcore
 xx1 vint x1 x1f vrefb vbn vdd 0 dr_x1

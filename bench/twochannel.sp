@@ -5,14 +5,15 @@ vboard refb 0 {vref}
 .include reference.spice
 .param q1=500p t1=2u
 
-xbias rext vref vrefb vgfb isha ishb 0 0 0 0 0 0 rseln rel vbn vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
+xbias rext vref vrefb vgfb isha ishb 0 0 0 0 0 0 rseln rel vbna vbnb vdd vdd vdd vdd vdd vdd vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
 cw_vrefb vrefb 0 400f
 cw_vgfb vgfb 0 400f
 cw_isha isha 0 200f
 cw_ishb ishb 0 400f
-cw_vbn vbn 0 400f
-xcha ina vterm vref x1a x16a vrefb vgfb isha rseln rel vbn vdd 0 dr_channel
-xchb inb vterm vref x1b x16b vrefb vgfb ishb rseln rel vbn vdd 0 dr_channel
+cw_vbna vbna 0 200f
+cw_vbnb vbnb 0 400f
+xcha ina vterm vref x1a x16a vrefb vgfb isha rseln rel vbna vdd 0 dr_channel
+xchb inb vterm vref x1b x16b vrefb vgfb ishb rseln rel vbnb vdd 0 dr_channel
 cpada ina 0 1.5p
 cpadb inb 0 1.5p
 cx1a x1a 0 5p

@@ -1,4 +1,4 @@
-.subckt dr_bias REXT VREF VREFB VGFB ISH1 ISH2 ISH3 ISH4 ISH5 ISH6 ISH7 ISH8 RSELN REL VBN VDD VSS VREFBS VGR VGRS VGSH VGSHS VGFBS
+.subckt dr_bias REXT VREF VREFB VGFB ISH1 ISH2 ISH3 ISH4 ISH5 ISH6 ISH7 ISH8 RSELN REL VBN1 VBN2 VBN3 VBN4 VBN5 VBN6 VBN7 VBN8 VDD VSS VREFBS VGR VGRS VGSH VGSHS VGFBS
 
 * primary bias, about 2 uA from the supply, needs no start-up
 XP0 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -148,37 +148,34 @@ XRD AD VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 p
 XRDC VBP VBC AD AD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
 XRBC VBP VBC VSS sky130_fd_pr__res_high_po w=1.41 l=61.7 ; cascode bias, 0.3 V
 XRV AV VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
-XRVC VBN VBC AV AV sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
-* vbn decoupling, 50 pF: the channels' output sinks kick the shared gate through their gate-drain capacitance
-XND0 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND3 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND5 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND6 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND7 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND8 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND9 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND10 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND11 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND12 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND13 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND14 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND15 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND16 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND17 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND18 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND19 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND20 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND21 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND22 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND23 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND24 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND25 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND26 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XND27 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRN VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; vbn diode, 20 uA
+XRVC VBNB VBC AV AV sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+* vbn to each channel as 20 uA into its own diode, so that no channel's sink kicks another's
+XRV1 AV1 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRVC1 VBN1 VBC AV1 AV1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRV2 AV2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRVC2 VBN2 VBC AV2 AV2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRV3 AV3 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRVC3 VBN3 VBC AV3 AV3 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRV4 AV4 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRVC4 VBN4 VBC AV4 AV4 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRV5 AV5 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRVC5 VBN5 VBC AV5 AV5 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRV6 AV6 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRVC6 VBN6 VBC AV6 AV6 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRV7 AV7 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRVC7 VBN7 VBC AV7 AV7 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRV8 AV8 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XRVC8 VBN8 VBC AV8 AV8 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
+* vbnb decoupling, 14 pF
+XND0 VBNB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XND1 VBNB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XND2 VBNB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XND3 VBNB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XND4 VBNB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XND5 VBNB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XND6 VBNB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XND7 VBNB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRN VBNB VBNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; the bias's own vbn, for the replica's gate offset
 
 * ish loop: p held at vx = vrefb/6 over one unit, so ish = vrefb/(6 units) and ish x rs1 is a resistor ratio
 XS0 TS PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 uA tail
@@ -290,7 +287,7 @@ XFB NR GR VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.
 * the replica's n sits i x rs2 below vrefb; offsetting its gate by about half of that
 * makes the chord resistance of mfb_r equal the channel's rm at vds = 0
 XGO VGFBS GR VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XGOS GR VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 ; 0.62 x i, the extra covers the body effect
+XGOS GR VBNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.55 l=2 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 ; 0.62 x i, the extra covers the body effect
 XRR AR VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9.33 l=4 nf=4 ad=2.03 as=2.03 pd=15.74 ps=15.74 ; 0.467 x iref: r_eff = rext/0.467, tau 2.0 us at tt
 XRRC SUMR VBC AR AR sky130_fd_pr__pfet_g5v0d10v5 w=9.33 l=1 nf=4 ad=2.03 as=2.03 pd=15.74 ps=15.74
 XG0 TG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -365,7 +362,7 @@ XT4 REL RELB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=1
 
 * wire estimates
 cw_vrefb VREFB VSS 200f ; wire estimate
-cw_vbn VBN VSS 200f ; wire estimate
+cw_vbn VBNB VSS 200f ; wire estimate
 cw_vgsh VGSH VSS 30f ; wire estimate
 cw_gsf GSF VSS 200f ; wire estimate
 cw_vgfb VGFB VSS 200f ; wire estimate

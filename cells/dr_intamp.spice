@@ -19,6 +19,4 @@ xcc2 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc4 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc5 z OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-cw_x x VSS 50f ; wire estimate
-cw_out OUT VSS 100f ; wire estimate
 .ends dr_intamp

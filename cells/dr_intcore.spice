@@ -1,31 +1,33 @@
 .subckt dr_intcore IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS
 xamp VREF SUM VINT VBN VDD VSS dr_intamp
-* cf 44 pF, bottom plate on VINTF
-xcf1 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf2 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf3 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf4 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf5 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf6 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf7 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf8 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf9 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf10 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf11 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf12 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf13 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf14 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf15 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf16 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf17 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf18 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf19 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf20 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf21 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf22 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf23 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf24 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
-xcf25 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=29.3
+* cf 43 pF, bottom plate on VINTF
+* Magic's extraction adds 95 aF/um^2 between the plates of every MIM unit (4.6 % of CF); the
+* units are cut by half of that, so the drawn and the schematic core sit either side of 44 pF.
+xcf1 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf2 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf3 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf4 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf5 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf6 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf7 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf8 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf9 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf10 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf11 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf12 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf13 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf14 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf15 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf16 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf17 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf18 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf19 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf20 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf21 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf22 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf23 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf24 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
+xcf25 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
 * pre-integration, r1a 283, r1b 22.0 ohm, ccomp 145 pF
 * ccomp spreads the charging current of cf so the amplifier does not slew at 500 pC.
 xr1a1 IN m VSS sky130_fd_pr__res_high_po w=5.73 l=8.715
@@ -139,8 +141,30 @@ xrsh1 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; half a unit, 0.2 V o
 xrsh2 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 xmsh shx shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=6 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38 ; ish 65 uA
 xmshc N ISH shx shx sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
-cw_sum SUM VSS 100f ; wire estimate
-cw_m m VSS 100f ; wire estimate
-cw_n N VSS 50f ; wire estimate
-cw_vintf VINTF VSS 200f ; wire estimate
+* vbn: the bias sends 20 uA; the channel's own diode and 43 pF hold the gate of its tails and sinks
+xmbn VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbn1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn3 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn4 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn5 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn6 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn7 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn8 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn9 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn10 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn11 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn12 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn13 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn14 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn15 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn16 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn17 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn18 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn19 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn20 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn21 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn22 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn23 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn24 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends dr_intcore

@@ -70,14 +70,15 @@ GROUPS = [
     ("load", [(PMOS, 10, 2, *units(checker(23, "AB"[r % 2]), LOAD, "VDD"), "VDD") for r in range(2)]),
     ("tail", rows(2, (NMOS, 10, 2, *plain(30, "tail", "VBN", "VSS"), "VSS"))),
     ("m6", rows(2, (PMOS, 10, 2, *plain(55, "VINT", "x", "VDD"), "VDD"))),
-    ("m7", rows(2, (NMOS, 10, 2, *plain(43, "VINT", "VBN", "VSS"), "VSS"))),
+    ("m7", rows(2, (NMOS, 10, 2, *plain(36, "VINT", "VBN", "VSS"), "VSS"))),
     # ish mirror: reference and output interdigitated, each cascode in its own well; p-fingers
     # stay 20 um wide so that every point of p-diffusion is within 15 um of the n-tap ring
     ("mirror", [(PMOS, 20, 6, *units(checker(10, "AB"[r % 2]), MIRROR, "VDD"), "VDD") for r in range(3)]),
     ("mshrc", [(PMOS, 20, 1, *plain(30, "shg", "ISH", "shr"), "shr")]),
     ("mshc", [(PMOS, 20, 1, *plain(30, "N", "ISH", "shx"), "shx")]),
-    ("mfb", [(PMOS, 8, 2, *plain(1, "N", "VGFB", "VREFB"), "VDD")]),
+    ("mfb", [(PMOS, 12, 2, *plain(1, "N", "VGFB", "VREFB"), "VDD")]),
     ("mr1x", [(PMOS, 20, 0.5, *plain(10, "sx", "RSELN", "SUM"), "VDD")]),
+    ("mbn", [(NMOS, 10, 2, *plain(1, "VBN", "VBN", "VSS"), "VSS")]),
 ]
 
 # resistor arrays, left to right above the channel: (name, width, length, [(top net, bottom net)])
@@ -95,8 +96,9 @@ RESISTORS = [
 # MIM arrays above the resistors: (name, w, l, columns, rows, top net, bottom net)
 CAPACITORS = [
     ("cc", 30, 30, 5, 1, "z", "VINT"),
-    ("cf", 30, 29.3, 5, 5, "SUM", "VINTF"),
+    ("cf", 30, 28.6, 5, 5, "SUM", "VINTF"),
     ("ccomp", 30, 30, 10, 8, "m", "VSS"),
+    ("cbn", 30, 30, 6, 4, "VBN", "VSS"),
 ]
 
 
