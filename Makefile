@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff run plots crossings layout
+.PHONY: test pytest signoff run plots crossings layout schematic
 
 test: pytest layout signoff
 
@@ -15,12 +15,19 @@ signoff:
 run:
 	signoff sim signoff/dualrange.toml chain --corner tt
 
-# the drawn integrator core, build/gds/dr_intcore.gds (never committed)
+# the drawn integrator core, build/gds/dr_intcore.gds, and its extracted netlist with merged fingers
+# (never committed)
 layout:
 	$(PYTHON) layout/dr_intcore.py
+	signoff extract signoff/intcore.toml dr_intcore
+	$(PYTHON) layout/merge_fingers.py build/extracted/dr_intcore.spice build/extracted/dr_intcore_merged.spice
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# every bench on the schematic core, for the results table beside the extracted one
+schematic:
+	signoff sim signoff/dualrange.toml $(BENCHES) --schematic --out build/schematic | tee build/schematic.log
 
 # every bench once at the crossings of the specification's ranges, outside CI (doc/crossings.rst)
 CROSSINGS := ff_hot_3v0,ss_cold_3v6,tt_cold_rchigh,ff_cold_rchigh

@@ -133,3 +133,164 @@ of the plan added cases R1 to R3.
      - Offset forced both ways on the transistors: VTERM - VREF = +-1 mV moves
        VINT's rest by about 133 mV, more than the 3-sigma 120 mV.
      - own row fullscale_vterm_offset at every corner
+
+Review of the first landing
+---------------------------
+
+The schematic of the first landing was reviewed with its testbenches, run at
+the four corners and once at the crossings. Each finding and what closed it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 33 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - tau centred 11 % high: 2.23 us at tt and up to 2.497 us at a crossing,
+       against 2.5 us.
+     - risks decay_tau
+     - Replica ratio against REXT set for 2.0 us at tt.
+     - decay bench at every corner and at the crossings (doc/crossings.rst)
+   * - L2
+     - Decay fit 0.096 % at ss_hot, 0.098 % at a crossing, against 0.1 %.
+     - risks decay_fit
+     - The slow term was found with VREFB held ideal (0.057 against 0.105 %);
+       the VREFB buffer was made faster (doc/failures.rst).
+     - decay bench at every corner and at the crossings
+   * - L3
+     - Zin 43.16 ohm at ss_cold, 2.7 % above its limit.
+     - risks zin_min
+     - Rterm and R1 scaled up 4.8 and 1.8 % and the range legs with them, so
+       every corner sits within 44 to 56 ohm on the schematic.
+     - zin bench at every corner and at the crossings
+   * - L4
+     - Full scale failed in 3 of 10 samples at ss_cold: X1 and X16 rested too
+       high from the integrator's and the x16 amplifier's offsets.
+     - blocks function_mismatch
+     - Integrator offset cut from about 0.9 to 0.26 mV sigma (pair 3000 um^2,
+       load at a quarter of the pair's gm); the x16 rest's gain from its
+       amplifier's offset found to be 78, not 19.35, and cut by returning the
+       bias element apart from Rg (doc/failures.rst). No trim loop was needed.
+     - fullscale bench with ten samples at ss_cold, and at the crossings
+   * - L5
+     - Start-up 50.95 us at ss_cold: VINT's rest moves with VDD and X16
+       repeats it 19 times after release.
+     - blocks startup
+     - The ISH source became a cascoded mirror fed with a current; VINT's rest
+       still moves with the integrator's offset against VDD. Open: a hold of
+       REL while the supply rises was reviewed and rejected (C2 below).
+     - startup bench at every corner; signoff/pending
+   * - L6
+     - Crosstalk 9.7 to 19.5 mV between two channels against 2 mV.
+     - blocks the project's own row
+     - VB16 buffered in each channel, VREFB stiffer, VBN sent as a current
+       (C1 below); the path left is the shared board VTERM (doc/failures.rst).
+       Open.
+     - twochannel and eight benches at every corner; signoff/pending
+   * - L7
+     - Noise 2.84 mV at ss_hot on the schematic.
+     - blocks noise_x16
+     - Pair of 3000 um^2 at 600 uA a side, load with a quarter of its gm,
+       x16 feedback at a lower impedance; the noise bench lists the noise by
+       block and by device.
+     - noise bench at ss_hot, on the extracted core
+   * - L8
+     - VGFB at 0.04 V at ss, 3.6 V, -40 C, R/C low: the replica loop out of
+       range.
+     - risks decay_tau
+     - tau recentred and Mfb and its replica widened from 8 to 12 um; VGFB is
+       printed by the decay bench.
+     - decay bench at ss_cold with VDD = 3.6 V (doc/crossings.rst)
+   * - L9
+     - Supply rejection near 0 dB at 1 MHz.
+     - risks the product
+     - No change in this work; the supply-rejection bench and its curves come
+       with the datasheet's curves.
+     - listed in signoff/pending (psrr)
+   * - L10
+     - The kit diode loss could not be reproduced.
+     - listed exception
+     - A plain check drew picoamps; the row was dropped and the failure note
+       says the cause was not confirmed.
+     - doc/failures.rst
+   * - L11
+     - Ratio 16.147 in one sample at a crossing.
+     - risks gain_ratio_mismatch
+     - Output amplifiers resized with equal loop crossovers kept; Rf trimmed.
+     - ratio bench with ten samples at tt and at the crossings
+   * - P1
+     - The drawn core's configuration had no locked limits.
+     - blocks CI
+     - signoff/intcore.limits.toml copied unchanged; signoff/intcore.toml
+       includes it.
+     - signoff run signoff/intcore.toml
+   * - P2
+     - A capacitor on VB16 would change x16's gain on the decay.
+     - blocks gain_ratio
+     - No capacitor on VB16; its buffer's input is filtered instead, and the
+       buffer's output impedance stands in Rg.
+     - ratio and decay benches
+   * - P3
+     - A model with static output stages misses their lag.
+     - risks model_agreement
+     - For the model, which is not built yet.
+     - signoff/pending (model)
+   * - P4
+     - ISH referred to the bias block's VDD moves each channel's rest 16 to
+       21 mV per mV of rail difference.
+     - risks every rest row on a chip
+     - ISH leaves dr_bias as one current sink a channel, mirrored next to Msh
+       against the channel's own VDD; 0.45 % sigma between two channels.
+     - eight bench with 0.4 ohm of rail across the row
+   * - P5
+     - The first suggested fix for L2 aimed at a 7 ns pole.
+     - cosmetic
+     - The slow term was looked for with VREFB held ideal, as L2 says.
+     - decay bench
+
+Review of two changes of the plan
+---------------------------------
+
+Two changes were read before they were built by a reviewer who had no part in
+them, with the specification and the changed plan only, by hand analysis and
+one short mismatch run of the bias comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 33 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Change: VBN leaves dr_bias as a 20 uA current for each channel, into a
+       diode and a decoupling capacitor in the channel's core. Found sound
+       (headroom, start-up in about 1 us, no loop) with two faults: F1 the
+       bias's own replica offset device used VBN and would have lost its gate
+       or taken one channel's kicks; F2 unused outputs tied to VSS would still
+       deliver 20 uA each (0.46 mW).
+     - major (F1), minor (F2)
+     - F1: dr_bias keeps a ninth source with its own diode for the replica.
+       F2: unused outputs are tied to VDD. The local capacitor is 43 pF, as
+       the review suggested for the busy channel's own step.
+     - twochannel and eight benches; power bench
+   * - C2
+     - Change: REL also waits until VDD stops rising (RC slope detector). F3:
+       even an ideal detector releases X16 after the 50 us deadline of a 1 ms
+       ramp, and X16's own release step exceeds its 3 mV band. F4: the
+       comparator's offset (9.3 mV sigma) exceeds the 7.3 mV threshold, so
+       about 22 % of parts would never release X16. F5: the 10 us ramp and the
+       dip would release 70 to 100 us late. F6: a supply droop's recovery would
+       re-arm REL during operation. F7: ramps slower than the threshold are
+       not covered.
+     - critical
+     - Not built. The start-up row stays open; the review points at the
+       release step of X16IN's hold switch (a half-size dummy) and at VINT's
+       dependence on VDD as the remaining causes.
+     - startup bench; signoff/pending

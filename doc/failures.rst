@@ -68,18 +68,26 @@ and X16 was released while VB16 still rose (startup, schematic, tt: 55.9 us, X16
 0.44 V low). A board reference fed from VDD follows it only up to 2.35 V; the
 benches now model it so, and the channel settles in 34 us.
 
-Crosstalk through the shared bias lines (open)
-----------------------------------------------
+Crosstalk through the shared bias lines and the board reference (open)
+----------------------------------------------------------------------
 With two channels on one dr_bias, 500 pC in one channel moved the quiet
-channel's X16 by 75 to 406 mV (twochannel, schematic, all corners). Three
-paths were found, in order of size. Mfb's signal current on the shared VREF pin
-came back at VINT times 150 (fixed with the decay failure above). The busy
-channel's x16 divider and Mfb current move VREFB, and the quiet channel's X16
-follows VB16 times 18; the swing of the busy channel's output sinks kicks VBN
-through their gate-drain capacitance (30 mV at tt). dr_bias now decouples VREFB
-with 110 pF and VBN with 50 pF: 14 mV at tt (twochannel, schematic), against a
-limit of 2 mV. The remaining path is VREFB, about 3 mV peak to peak; the row
-stays in signoff/pending.
+channel's X16 by 75 to 406 mV at first (twochannel, schematic, all corners).
+Mfb's signal current on the shared VREF pin came back at VINT times 150 and was
+moved to VREFB; decoupling VREFB and VBN in dr_bias brought it to 9.7 to
+19.5 mV. A stiffer VREFB buffer and a buffered VB16 in each channel did not
+help: the larger integrator then gave 25 to 43 mV (twochannel, schematic). Each
+shared line was then held ideal for the quiet channel alone in a copy of the
+testbench (tt, schematic): VREF, VREFB and VGFB changed nothing (36 mV), and a
+low-pass on the quiet channel's VBN left 0.49 mV. The busy channel's output
+sink kicks the shared VBN through its gate-drain capacitance and the quiet
+channel's tail and sink follow. VBN now leaves dr_bias as a 20 uA current for
+each channel, into a diode and 43 pF in the channel's own core: 6.8 to 8.4 mV
+(twochannel, schematic, tt, ss_cold, ff_cold). What remains is the shared
+board reference: the busy channel's termination current returns into VTERM,
+whose single 10 uF node moves against VREF for every channel; with the busy
+channel's VTERM taken from its own source the quiet X16 moves 0.77 mV (tt,
+schematic). The row stays in signoff/pending; the board's VTERM decoupling is
+an application matter that the datasheet must state.
 
 Decay with a second time constant: the feedback MOS on the VREF pin
 --------------------------------------------------------------------
@@ -93,3 +101,61 @@ the integrator's noise gain of about 150. The lower Rm at the low-poly corners
 made the current larger there. Mfb now returns to VREFB, where a disturbance
 reaches VINT only through Rs1/Rm, about 5 times: 0.033 % at ss_cold (decay, schematic). It also
 took the largest crosstalk path away (twochannel, tt: 200 mV to 75 mV).
+
+MIM plates extracted with an extra plate-to-plate capacitance
+------------------------------------------------------------
+Magic's extraction of the drawn core reports, beside every MIM unit, a wiring
+capacitance of 95 aF/um^2 between its top and bottom plates, 4.6 % of the
+unit. The first drawn core so read 2.0 pF more CF and 3.78 mV/pC at tt against
+3.93 on the schematic (gain, tt). Inside the MIM's outline the top plate's
+metal 4 is shielded from metal 3 by the capm plate of its own net, so the term
+is probably not real, but the sign-off simulates it. The CF units were cut by
+half of it (l = 28.6 um in place of 29.3 um), which puts the schematic and the
+extracted core either side of the intended 44 pF.
+
+x16 rest carried the x16 amplifier's offset 78 times
+----------------------------------------------------
+The x16 input's bias element returned to VB16, which also carries Rg's current,
+so X16IN followed the output and the DC gain from the amplifier's offset to X16
+was about 78, not the 19.35 of its closed loop (X16 rests 0.25 to 0.69 V over
+ten samples, fullscale, ss_cold, schematic). The element now returns to VB16F,
+the filtered input of a per-channel VB16 buffer: X16 rests 0.35 to 0.42 V.
+
+Power over the limit after the noise and offset sizing
+------------------------------------------------------
+The larger integrator pair and output stage, the x16 buffer and the stiffer
+VREFB buffer took the channel to 15.27 mW (power, tt, schematic). Trimming both
+halves of the integrator's output stage (m6 to w = 900, m7 to 72 units) gave
+14.39 mW but let x fall into the pair's headroom at the 500 pC peak:
+function_corners 2.96 % at ss_cold (fullscale, schematic). m6 keeps w = 1100
+and only m7 is cut to 72 units: 14.41 mW and 1.31 %.
+
+Slow decay term from VREFB
+--------------------------
+At ss_hot the decay fit read 0.096 %. With VREFB held ideal in a copy of the
+testbench it read 0.057 % against 0.105 % with the buffer of that time (decay,
+ss_hot, schematic), so the slow term came through VREFB. The buffer's tail went
+from 10 to 60 uA and its bleeder from 40 to 200 uA (loop crossover 2.7 to
+13 MHz at tt): 0.048 to 0.070 % over the corners (decay, schematic).
+
+X16 after a slow supply ramp (open)
+-----------------------------------
+On the 1 ms supply ramp REL rises near 870 us while VDD still rises to 1000 us.
+VINT's rest moves a few mV/V with VDD (the integrator's offset with VDD; the
+ISH source no longer adds to it), X16 repeats it about 19 times, and once
+released X16IN is held only by its ms bias element, so X16 leaves its 3 mV
+band until 35 to 117 us after 95 % (startup, schematic). A hold of REL while
+VDD still rises was reviewed before it was built and rejected: even an ideal
+detector leaves X16's own release step (about 3.3 mV at ss_cold) after the
+50 us deadline, an RC slope detector's offset is larger than its threshold,
+and the 10 us ramp and the dip would be delayed by 70 to 100 us
+(doc/design_review.rst, C2). The row stays in signoff/pending.
+
+Drawn core: long p-fingers and dummies that LVS kept
+----------------------------------------------------
+The first drawing of the ISH mirror used 30 um p-fingers, and Magic reported
+LU.3 (p-diffusion more than 15 um from an n-tap) on 34 places; every PMOS row
+now has fingers of at most 20 um. Dummy fingers whose gate went to VSS while
+both strips sat on the tail were kept by LVS as devices; a dummy's gate is now
+tied to its outer strip, so that all its terminals share one net and LVS drops
+it.
