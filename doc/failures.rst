@@ -155,7 +155,38 @@ Drawn core: long p-fingers and dummies that LVS kept
 ----------------------------------------------------
 The first drawing of the ISH mirror used 30 um p-fingers, and Magic reported
 LU.3 (p-diffusion more than 15 um from an n-tap) on 34 places; every PMOS row
-now has fingers of at most 20 um. Dummy fingers whose gate went to VSS while
-both strips sat on the tail were kept by LVS as devices; a dummy's gate is now
-tied to its outer strip, so that all its terminals share one net and LVS drops
-it.
+now has fingers of at most 20 um. In a trial cell, a dummy finger whose gate
+went to VSS while both strips sat on one net was kept by LVS as a device; a
+dummy's gate is tied to its outer strip, so that all its terminals share one
+net and LVS drops it.
+
+Rows still open, with their attempts
+------------------------------------
+function_mismatch (full scale with ten samples at ss_cold, at most 2 %):
+
+1. First landing: 3.47 %, 3 of 10 samples over 2 % (fullscale, schematic).
+   Offsets rested X1 up to 2.95 V and X16 up to 0.69 V.
+2. Integrator offset cut to 0.26 mV sigma and the x16 rest's offset gain from
+   78 to 19: 1.97 % worst, all samples met (fullscale, schematic).
+3. Integrator sink trimmed for power with m6 kept wide: 1.55 % on the
+   schematic core, 2.09 % at sample 3 on the extracted core, where the x1
+   compression at 500 pC is 1.63 % already without mismatch (fullscale,
+   ss_cold).
+
+startup (at most 50 us after 95 % of the supply):
+
+1. Board reference modelled as fed from VDD, regulating above 2.35 V: 49.2 to
+   51.0 us (startup, schematic, first landing).
+2. ISH made a cascoded current mirror against the channel's own VDD: 26.7 to
+   43.7 us at three corners before the output stages' VB16 filter, then the
+   1 ms ramp unsettled at the end of the run (startup, schematic and
+   extracted).
+3. REL held while VDD still rises: reviewed and rejected before it was built
+   (doc/design_review.rst, C2). The remaining causes are the ISH sink's
+   output resistance in dr_bias (0.14 % of ISH over 3.0 to 3.3 V, 2.8 mV at
+   VINT) and the release step of X16IN's hold switch.
+
+two_channel_crosstalk and eight_crosstalk (at most 2 mV): the attempts are in
+the crosstalk note above (Mfb to VREFB, VREFB and VBN decoupled, VREFB
+stiffer with a VB16 buffer in each channel, VBN sent as a current); the path
+left is the shared board VTERM.
