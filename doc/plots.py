@@ -32,7 +32,7 @@ def zin():
         axes.semilogx(frequency, magnitude, label=corner)
     axes.axhspan(42, 58, color="0.92", zorder=0)
     axes.set(xlabel="frequency (Hz)", ylabel="|Zin| (ohm)", ylim=(38, 62),
-             title="Input impedance after power-up (zin bench, schematic)")
+             title="Input impedance after power-up (zin bench, extracted core)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "zin.png", dpi=90)
@@ -49,7 +49,7 @@ def decay():
         parameters, _ = curve_fit(exponential, shifted, value, p0=(value[0] - value[-1], tau, value[-1]))
         top.plot(shifted * 1e6 + 0.3, value, label=f"{corner}, tau {tau * 1e6:.2f} us")
         bottom.plot(shifted * 1e6 + 0.3, 100 * (value - exponential(shifted, *parameters)) / parameters[0], label=corner)
-    top.set(ylabel="X16 (V)", title="x16 after 30 pC (decay bench, schematic)")
+    top.set(ylabel="X16 (V)", title="x16 after 30 pC (decay bench, extracted core)")
     top.legend(fontsize=8)
     bottom.axhspan(-0.1, 0.1, color="0.92", zorder=0)
     bottom.set(xlabel="time after the pulse starts (us)", ylabel="residual (% of pulse)")
@@ -64,7 +64,7 @@ def startup():
     for name, label in (("v(vdda)", "VDD"), ("v(xa.xtop.vrefb)", "VREFB"), ("v(xa.xtop.vbn)", "VBN"),
                         ("v(x1a)", "X1"), ("v(x16a)", "X16")):
         axes.plot(time, columns[name], label=label)
-    axes.set(xlabel="time (us)", ylabel="V", xlim=(0, 80), title="Start-up from a 10 us ramp (startup bench, tt, schematic)")
+    axes.set(xlabel="time (us)", ylabel="V", xlim=(0, 80), title="Start-up from a 10 us ramp (startup bench, tt, extracted core)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "startup.png", dpi=90)
