@@ -72,3 +72,21 @@ supply. The changes below were made on purpose, each for the reason given.
      - A release signal (REL) holds the x16 input on its bias until the supply
        and the bias are valid, then releases it after 22 us; a supply dip
        re-arms it and repeats the range decision.
+   * - Bias distribution
+     - One channel a bias
+     - One bias block for up to eight channels. The currents whose errors
+       become levels, ISH and the tail and sink bias VBN, leave it as one
+       current per channel, into a mirror or a diode in the channel against
+       its own rails, so that rail drops and one channel's kicks do not reach
+       the others. VREFB and VGFB are shared.
+   * - x16 feedback return
+     - The feedback network returns to a reference
+     - Rg returns to a VB16 buffer in each channel whose input is a filtered
+       divider of VREFB, and the x16 input's bias element returns to that
+       filtered node, not to VB16, so that X16's rest carries the amplifier's
+       offset times its closed-loop gain only.
+   * - Drawing
+     - Hand-drawn full-custom layout
+     - The integrator core is placed and wired by a klayout.db script over
+       devices from the kit's Magic generator; its extracted netlist (fingers
+       merged) is the one the channel's sign-off simulates.
