@@ -25,7 +25,7 @@ run:
 # (never committed)
 layout:
 	$(PYTHON) layout/dr_intcore.py
-	signoff extract signoff/intcore.toml dr_intcore
+	signoff extract layout/extract.toml dr_intcore
 	$(PYTHON) layout/merge_fingers.py build/extracted/dr_intcore.spice build/extracted/dr_intcore_merged.spice
 
 plots:
