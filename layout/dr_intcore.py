@@ -107,27 +107,24 @@ CAPACITORS = [
 def generate():
     """Write build/gds/dr_intcore_devices.gds with one cell a distinct device."""
     calls, names = [], {}
+
+    def make(key, cell, call):
+        if key not in names:
+            names[key] = cell
+            calls.append(f"magic::gencell sky130::{call}")
+            calls.append(f"cellname rename [instance list celldef {cell}_i] {cell}")
+
     for _, rows in GROUPS:
         for kind, width, length, strips, _, _ in rows:
-            key = ("mos", kind, width, length, len(strips) - 1)
-            names.setdefault(key, f"{'n' if 'nfet' in kind else 'p'}_{width:g}_{length:g}_{len(strips) - 1}".replace(".", "p"))
+            fingers = len(strips) - 1
+            cell = f"{'n' if 'nfet' in kind else 'p'}_{width:g}_{length:g}_{fingers}".replace(".", "p")
+            make(("mos", kind, width, length, fingers), cell,
+                 f"{kind} {cell}_i w {width} l {length} nf {fingers} guard 1 topc 1 botc 1 viagt 100")
     for name, width, length, heads in RESISTORS:
-        names[("res", name)] = f"r_{name}"
+        model = f"sky130_fd_pr__res_high_po_{str(width).replace('.', 'p').rjust(4, '0')}"
+        make(("res", name), f"r_{name}", f"{model} r_{name}_i l {length} nx {len(heads)} guard 1 viagt 100")
     for name, w, l, columns, rows, _, _ in CAPACITORS:
-        names[("cap", name)] = f"c_{name}"
-    for key, cell in names.items():
-        if key[0] == "mos":
-            _, kind, width, length, fingers = key
-            args = f"w {width} l {length} nf {fingers} guard 1 topc 1 botc 1 viagt 100"
-            calls.append(f"magic::gencell sky130::{kind} {cell}_i {args}")
-        elif key[0] == "res":
-            _, name, width, length, heads = next(r for r in [(("res",) + r) for r in RESISTORS] if r[1] == key[1])
-            model = f"sky130_fd_pr__res_high_po_{str(width).replace('.', 'p').rjust(4, '0')}"
-            calls.append(f"magic::gencell sky130::{model} {cell}_i l {length} nx {len(heads)} guard 1 viagt 100")
-        else:
-            _, name, w, l, columns, rows, _, _ = next(c for c in [(("cap",) + c) for c in CAPACITORS] if c[1] == key[1])
-            calls.append(f"magic::gencell sky130::{MIM} {cell}_i w {w} l {l} nx {columns} ny {rows} tconnect 1 bconnect 0")
-        calls.append(f"cellname rename [instance list celldef {cell}_i] {cell}")
+        make(("cap", name), f"c_{name}", f"{MIM} c_{name}_i w {w} l {l} nx {columns} ny {rows} tconnect 1 bconnect 0")
     OUT.mkdir(parents=True, exist_ok=True)
     script = OUT / "dr_intcore_devices.tcl"
     script.write_text("cellname rename (UNNAMED) devices\nload devices\nbox 0 0 0 0\n" + "\n".join(calls)
