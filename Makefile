@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff run plots crossings layout schematic
+.PHONY: test pytest signoff run plots crossings layout schematic model
 
 test: pytest layout signoff
 
@@ -31,13 +31,21 @@ layout:
 plots:
 	$(PYTHON) doc/plots.py
 
+# the model at tt: its block runs, then both ranges' transfer and INL, and doc/model_transfer.png;
+# python3 model/report.py build/model/spec/model/tt/params.json --charge 350 answers at one charge
+# (signoff sim exits non-zero when a row misses; the report then reads only this run's parameters)
+model:
+	rm -rf build/model
+	-signoff sim signoff/dualrange.toml model --corner tt --out build/model
+	$(PYTHON) model/report.py build/model/spec/model/tt/params.json --plot doc/model_transfer.png
+
 # every bench on the schematic core, for the results table beside the extracted one
 schematic:
 	signoff sim signoff/dualrange.toml $(BENCHES) --schematic --out build/schematic | tee build/schematic.log
 
 # every bench once at the crossings of the specification's ranges, outside CI (doc/crossings.rst)
 CROSSINGS := ff_hot_3v0,ss_cold_3v6,tt_cold_rchigh,ff_cold_rchigh
-BENCHES := gain ratio decay zin noise power fullscale chain stability startup pulsewidth pileup recovery twochannel eight
+BENCHES := gain ratio decay zin noise power fullscale chain stability startup pulsewidth pileup recovery twochannel eight psrr model
 crossings:
 	mkdir -p build
 	signoff sim signoff/crossings/dualrange.toml $(BENCHES) --corner $(CROSSINGS) --out build/crossings | tee build/crossings.log

@@ -1,0 +1,145 @@
+"""The model's command bench (signoff: bench `model`), once a corner.
+
+    python3 model/bench.py          (signoff sets SIGNOFF_DIR, _HEADER, _NETLIST, _CORNER, _TEMP)
+
+Runs the block runs at the corner, builds the model from them, and prints its figures:
+inl_x1_pct and inl_x16_pct (each range fitted on its own), the model's gains and compressions,
+and gain_error_pct, the model's x1 gain at 100 pC against block run 3, the whole channel as
+transistors at the same corner; compression_error_pp holds the model's compressions against the
+same run's. Noise figures are estimates from .noise. It writes params.json and transfer.csv into
+the run folder for model/report.py, and keeps nothing else: no other bench reads them."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import waves  # noqa: E402  (bench/, put on the path by blocks)
+from channel import (RANGES, READ_NS, Channel, ModelError, after_sampling_mv, compression_pct,  # noqa: E402
+                     range_inl_pct)
+
+PULSES_PC = (6.0, 30.0, 100.0, 500.0)
+FIRST_US, APART_US = 2.0, 30.0
+BOLTZMANN = 1.380649e-23
+
+
+def pulse_times():
+    return [FIRST_US + APART_US * n for n in range(len(PULSES_PC))]
+
+
+def pwl():
+    points = []
+    for start, charge in zip(pulse_times(), PULSES_PC):
+        points += [f"{start}u 0", f"{start * 1e3 + 6:g}n {-charge * 8e-3:g}", f"{start * 1e3 + 25:g}n 0"]
+    return " ".join(points)
+
+
+def transistor_gains(path):
+    """{charge: (x1 gain, x16 gain)} in mV/pC from block run 3, read as the benches read."""
+    columns = waves.read(path)
+    time = columns[next(iter(columns))]
+    x1, x16, qint = (waves.column(columns, name, path) for name in ("v(x1)", "v(x16)", "v(qint)"))
+    if time[-1] < pulse_times()[-1] * 1e-6 + READ_NS * 1e-9:
+        raise ModelError(f"{path}: the run stops before the last readout")
+    found = {}
+    for start, nominal in zip(pulse_times(), PULSES_PC):
+        t0, t1 = start * 1e-6, start * 1e-6 + READ_NS * 1e-9
+        charge = -(np.interp(t1, time, qint) - np.interp(t0 - 5e-9, time, qint))   # pC drawn from IN
+        if not 0.8 * nominal < charge < 1.2 * nominal:
+            raise ModelError(f"{path}: the pulse at {start} us drew {charge:.4g} pC, not about {nominal:g} pC")
+        x1_gain = -(np.interp(t1, time, x1) - np.interp(t0, time, x1)) / charge * 1e3
+        x16_gain = (np.interp(t1, time, x16) - np.interp(t0, time, x16)) / charge * 1e3
+        found[nominal] = (charge, x1_gain, x16_gain)
+    return found
+
+
+def compressions(model, reference):
+    """Each range's compression, signed, from the model and the transistors ({charge: (charge,
+    x1 gain, x16 gain)} each), and the worse range's difference in percentage points."""
+    found, errors = {}, []
+    for output, column, small, full in (("x1", 1, 100.0, 500.0), ("x16", 2, 6.0, 30.0)):
+        mine = compression_pct(model[small][column], model[full][column])
+        theirs = compression_pct(reference[small][column], reference[full][column])
+        found[f"model_{output}_compression_pct"] = mine
+        found[f"transistor_{output}_compression_pct"] = theirs
+        errors.append(abs(mine - theirs))
+    found["compression_error_pp"] = max(errors)
+    return found
+
+
+def print_figure(name, value):
+    if not np.isfinite(value):
+        raise ModelError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, temp = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        sys.exit(f"model bench: {error.args[0]} is not set (run it through signoff)")
+    try:
+        parameters = blocks.parameters(folder, header, netlist, corner, temp)
+        parameters.save(folder / "params.json")
+        channel = Channel(parameters)
+        print_figure("r_term_ohm", parameters.r_term)
+        print_figure("r_1_ohm", parameters.r_1)
+        print_figure("z_sum_ohm", parameters.z_sum)
+        print_figure("k_split", parameters.k)
+        print_figure("k_measured", parameters.extra["k_measured"])
+        print_figure("k_pulse", parameters.k_pulse)
+        print_figure("cf_pf", parameters.c_f * 1e12)
+        print_figure("tau_us", parameters.r_t * parameters.c_f * 1e6)
+        print_figure("gbw_mhz", parameters.w_a / 2 / np.pi / 1e6)
+        print_figure("slew_v_per_ns", parameters.slew * 1e-9)
+        print_figure("x1_lag_mhz", parameters.w_1 / 2 / np.pi / 1e6)
+        print_figure("x16_lag_mhz", parameters.w_16 / 2 / np.pi / 1e6)
+
+        lines = ["charge_pc,output,amplitude_v"]
+        for output in RANGES:
+            charges, outputs = channel.transfer(output)
+            lines += [f"{q:.6g},{output},{a:.8g}" for q, a in zip(charges, outputs)]
+            print_figure(f"inl_{output}_pct", range_inl_pct(charges, outputs, output))
+        (folder / "transfer.csv").write_text("\n".join(lines) + "\n")
+
+        blocks.simulate("pulses.sp", folder, header, netlist,
+                        {"pwl": pwl(), "stop": f"{pulse_times()[-1] + 0.4:g}u"}, minutes=25)
+        reference = transistor_gains(folder / "pulses.txt")
+        model = {}
+        for nominal, (charge, _, _) in reference.items():
+            found = channel.readout([charge], ("x1", "x16") if nominal <= RANGES["x16"][1] else ("x1",))
+            model[nominal] = (charge, -found["x1"][0] / charge * 1e3, found["x16"][0] / charge * 1e3)
+        print_figure("model_x1_gain", model[100.0][1])
+        print_figure("transistor_x1_gain", reference[100.0][1])
+        print_figure("gain_error_pct", 100 * abs(model[100.0][1] / reference[100.0][1] - 1))
+        for name, value in compressions(model, reference).items():
+            print_figure(name, value)
+
+        for output in ("x16", "x1"):
+            frequency, density, total = blocks.noise_mv(folder / f"noise_{output}.txt")
+            print_figure(f"noise_{output}_mv", total)
+        # the front end's share of X16's noise: S_X16 = |X16/VINT|^2 S_VINT + S_stage
+        ac = waves.read(folder / "ac.txt")
+        f_ac = ac[next(iter(ac))]
+        through = np.abs(waves.column(ac, "v(x16)") / waves.column(ac, "v(vint)"))
+        frequency, vint_density, _ = blocks.noise_mv(folder / "noise_vint.txt")
+        reach = frequency <= f_ac[-1]
+        carried = np.interp(np.log(frequency[reach]), np.log(f_ac), through) * vint_density[reach]
+        print_figure("noise_x16_frontend_mv", after_sampling_mv(frequency[reach], carried))
+        # a thermal 50 ohm source beside the noiseless cable: 4kTR in series with the signal source
+        source = np.sqrt(4 * BOLTZMANN * (temp + 273.15) * 50) * np.abs(waves.column(ac, "v(x16)"))
+        with_source = np.hypot(total_x16 := blocks.noise_mv(folder / "noise_x16.txt")[2],
+                               after_sampling_mv(f_ac, source))
+        print_figure("noise_x16_thermal_source_mv", with_source)
+        print_figure("noise_x16_cable_mv", total_x16)
+    except (ModelError, blocks.BadData) as error:
+        sys.exit(f"model bench: {error}")
+
+
+if __name__ == "__main__":
+    main()

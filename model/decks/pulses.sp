@@ -1,0 +1,20 @@
+* Block run 3, the reference: the whole channel as transistors on the board (dr_top with its bias),
+* taking the benches' pulses of 6, 30, 100 and 500 pC, 30 us apart, each a triangle of 6 ns rise
+* and 25 ns base behind the 50 ohm cable. The model's gain and compression are held against it.
+vsup vdd 0 {vdd}
+vboard refb 0 {vref}
+.include $ROOT/bench/reference.spice
+cpad in 0 1.5p
+cx1 x1 0 5p
+cx16 x16 0 5p
+xtop in vterm vref rext x1 x16 vdd 0 dr_top
+vsig src vterm pwl(0 0 $pwl)
+.include $ROOT/bench/chargemeter.spice
+
+.tran 1n $stop 0 20n
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata pulses.txt v(x1) v(x16) v(qint)
+.endc

@@ -1,0 +1,44 @@
+* Block run 1: the channel's blocks around their bias, as on the board, at the operating point after
+* power-up. Ammeters split the input current between the termination and the core, and give the
+* bias currents that block run 2 holds. Gives the operating point, the ac transfers and the noise.
+vsup vdd 0 {vdd}
+vboard refb 0 {vref}
+.include $ROOT/bench/reference.spice
+cpad in 0 1.5p
+cx1 x1 0 5p
+cx16 x16 0 5p
+* the cable: 50 ohm, noiseless (a photomultiplier's cable adds no thermal noise; the model adds a
+* thermal source apart)
+vsig src vterm dc 0 ac 1
+rsrc src in 50 noisy=0
+
+xbias rext vref vrefb vgfb ishb 0 0 0 0 0 0 0 rseln rel vbnb vdd vdd vdd vdd vdd vdd vdd vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
+vish ish ishb 0
+vvbn vbnb vbn 0
+vit in int 0
+vic in inc 0
+xterm int vterm rseln vdd 0 dr_term
+xcore inc sum vint vint vref vrefb vgfb ish rseln vbn vdd 0 dr_intcore
+xx1 vint x1 x1 vrefb vbn vdd 0 dr_x1
+xx16 vint x16 x16 vrefb rel vbn vdd 0 dr_x16
+* wire estimates of dr_channel and dr_top
+cw_vint vint 0 150f
+cw_vrefb vrefb 0 200f
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+print v(vref) v(vterm) v(vrefb) v(vgfb) v(rseln) v(rel) i(vish) i(vvbn) v(vint) v(sum) v(x1) v(x16) v(xx16.x16in) v(xx16.vb16f)
+ac dec 20 1k 300meg
+wrdata ac.txt i(vsig) i(vic) v(vint) v(x1) v(x16) v(xx16.x16in)
+noise v(vint) vsig dec 10 100 3g
+setplot noise1
+wrdata noise_vint.txt onoise_spectrum
+noise v(x1) vsig dec 10 100 3g
+setplot noise3
+wrdata noise_x1.txt onoise_spectrum
+noise v(x16) vsig dec 10 100 3g
+setplot noise5
+wrdata noise_x16.txt onoise_spectrum
+.endc
