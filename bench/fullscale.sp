@@ -10,7 +10,8 @@ vsig src vterm pwl(0 0 {ta} 0 {ta+6n} {-qa*8e9} {ta+25n} 0
 + {td} 0 {td+6n} {-qd*8e9} {td+25n} 0)
 .include chargemeter.spice
 
-.tran 1n {td+0.4u} 0 20n
+* the run goes on 1.5 us past the last pulse for its curve; the last measure is at td+300n
+.tran 1n {td+1.5u} 0 20n
 .meas tran qina0 find v(qint) at={ta-5n}
 .meas tran qina1 find v(qint) at={ta+300n}
 .meas tran qina param='(qina1-qina0)*1e-12'
@@ -40,4 +41,14 @@ vsig src vterm pwl(0 0 {ta} 0 {ta+6n} {-qa*8e9} {ta+25n} 0
 .meas tran x16_rest find v(x16) at={tb}
 .meas tran x16_high find v(x16) at={tb+300n}
 .meas tran compression_pct param='100*max(abs(x16_full/x16_small-1), abs(x1_full/x1_small-1))'
+
+* both outputs and the charge meter for the datasheet's curves (doc/plots.py)
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata fullscale.txt v(x1) v(x16) v(qint)
+* ngspice -b would run the .tran again after this block, and the param measures fail on that pass
+quit
+.endc
 .end

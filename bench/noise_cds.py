@@ -11,15 +11,19 @@ import waves
 from waves import BadData
 
 
+def weight(frequency, interval):
+    """Power transfer of the difference of two samples taken `interval` apart: 2(1 - cos wT)."""
+    return 2 * (1 - np.cos(2 * np.pi * frequency * interval))
+
+
 def weighted(frequency, density, interval):
     """Power of the difference of two samples taken `interval` apart, from a one-sided density in V/rtHz."""
-    return np.trapezoid(density ** 2 * 2 * (1 - np.cos(2 * np.pi * frequency * interval)), frequency)
+    return np.trapezoid(density ** 2 * weight(frequency, interval), frequency)
 
 
 def after_sampling(frequency, density, interval):
     """rms of the difference of two samples taken `interval` apart; the spectrum must reach far enough."""
-    weight = 2 * (1 - np.cos(2 * np.pi * frequency * interval))
-    power = density ** 2 * weight
+    power = density ** 2 * weight(frequency, interval)
     total = np.trapezoid(power, frequency)
     top = frequency >= frequency[-1] / 10
     if total <= 0:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from noise_cds import after_sampling, block, by_block, sources, weighted
+from noise_cds import after_sampling, block, by_block, sources, weight, weighted
 
 
 def white(level, top, points=20000):
@@ -12,6 +12,13 @@ def white(level, top, points=20000):
 def first_order(level, corner, top=1e11, points=40000):
     frequency = np.logspace(0, np.log10(top), points)
     return frequency, level / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def test_sampling_weight_has_its_peak_and_its_zero():
+    interval = 300e-9
+    assert weight(np.array([1 / (2 * interval), 1 / interval]), interval) == pytest.approx([4, 0], abs=1e-12)
+    # far below 1/T it is (wT)^2: a difference of samples passes no DC
+    assert weight(1e3, interval) == pytest.approx((2 * np.pi * 1e3 * interval) ** 2, rel=1e-5)
 
 
 def test_band_limited_white_noise_has_the_known_answer():
