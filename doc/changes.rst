@@ -90,3 +90,12 @@ supply. The changes below were made on purpose, each for the reason given.
      - The integrator core is placed and wired by a klayout.db script over
        devices from the kit's Magic generator; its extracted netlist (fingers
        merged) is the one the channel's sign-off simulates.
+   * - Error and noise model
+     - Hand analysis of the integrator and the stages
+     - A Python model (model/) whose equations are the charge split with
+       SUM's impedance, the integrator on CF with the T network's static
+       curve, the amplifier's gain-bandwidth and slew, and each output stage
+       as its static transfer with a first-order lag, all fitted at each
+       corner to block runs of the drawn core and the other blocks. It gives
+       the INL of both ranges, which a transistor run of the channel at 111
+       charges a range could not give within the sign-off's time.

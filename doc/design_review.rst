@@ -237,8 +237,13 @@ the four corners and once at the crossings. Each finding and what closed it:
    * - P3
      - A model with static output stages misses their lag.
      - risks model_agreement
-     - For the model, which is not built yet.
-     - signoff/pending (model)
+     - Each output stage in model/channel.py is its static transfer (a DC
+       sweep of the block) followed by a first-order lag fitted to the
+       block's ac run below its second pole; the model's compression at 500
+       and 30 pC is held against a transistor run (row model_compression,
+       open); the fault that must move a model figure is the x1 reference
+       tapped one unit low (inl_x1 13.6 to 17.5 % under it, model bench).
+     - model bench; [[fault]] x1_tap_low
    * - P4
      - ISH referred to the bias block's VDD moves each channel's rest 16 to
        21 mV per mV of rail difference.

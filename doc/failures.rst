@@ -160,8 +160,72 @@ went to VSS while both strips sat on one net was kept by LVS as a device; a
 dummy's gate is tied to its outer strip, so that all its terminals share one
 net and LVS drops it.
 
+Model: a linear amplifier reads the compression with the wrong sign
+-------------------------------------------------------------------
+
+The model's first integrator took the charge split at DC and a one-pole loop.
+Its x1 gain at 500 pC came out 1.2 % above the gain at 100 pC (model bench, tt),
+where the transistor run of the same bench reads -0.10 %: the T network's
+static curve slows the decay at large swings, and the model had nothing that
+compresses. Two terms were missing. First, SUM is no virtual ground above the
+decay's corner: the ac run shows the split falling from 0.174 at DC to 0.165
+above 200 kHz, which the equations now give through the amplifier's
+gain-bandwidth (SUM's impedance 1 / (CF wa), CF and wa fitted to VINT and the
+R1 current of the ac run together). Second, the core slews at 500 pC (40 mA
+peak, VINT rising about 0.2 V/ns); a tanh limit at the core's fastest rise
+under 40 mA drawn from IN now stands for it. See the attempts below.
+
+Model bench: a plain operating point at tt sits in the other range
+------------------------------------------------------------------
+
+The supply-rejection bench starts from a power-up (a transient operating
+point), and at tt its range latch RSELN comes up high; every bench that starts
+from a plain operating point, and the model's block runs, find RSELN low at tt
+(with the comparator's output high). X1 rests at 2.6158 V against 2.6187 V, the
+noise at tt reads 2.10 mV against 1.94 mV at ss_hot, and X16's supply rejection
+at 1 MHz reads 1.2 dB against 2.7 dB (psrr, tt, extracted core). The other
+three corners agree. Both ranges are valid terminations, and the rows judged at
+tt (power, function_tt) stay inside their limits, but the tt column of those
+benches is the other range's. Not mended yet: the fix is the power-up
+operating point in each of those decks, or a node set on the latch; it stands
+as op_range in signoff/pending.
+
+X16's supply rejection (stretch, open)
+--------------------------------------
+
+X16 rejects the supply by 2.7 dB at 1 MHz at tt and -0.7 dB at ss_hot (psrr,
+extracted core), against the project's stretch of 40 dB. Driving each block's
+VDD on its own in a scratch copy: the integrator core's supply moves VINT by
+43 mV/V at 1 MHz (58 mV/V at ss_hot), which the x16 stage multiplies by 19;
+the bias block adds 0.13 V/V through VGFB, the termination and the x16 stage
+5 mV/V each. Inside the core, the PMOS load mirror alone gives 1.0 V/V at X16
+and the PMOS output device 1.65 V/V; they cancel only to 0.87 V/V. 40 dB needs
+VINT to follow VDD by at most 0.5 mV/V at 1 MHz. The board reference (refb) is
+the stronger path: ripple on it reaches X16 about 12 times larger from 10 kHz
+to 1 MHz, so the reference must be quiet (datasheet, application notes).
+
 Rows still open, with their attempts
 ------------------------------------
+inl_x1 and model_compression (x1 INL at most 0.8 % from the model; the model's
+compression within 0.5 percentage points of the transistors'):
+
+1. Split at DC, one-pole loop, no slew: the model's x1 compression at 500 pC
+   +1.2 % against -0.10 % in the transistor run (model bench, tt).
+2. Split with SUM's impedance from the ac fit, and a tanh slew limit at the
+   core's fastest rise under 40 mA drawn from IN: -1.03 against -0.10 % at tt,
+   -3.3 against -1.1 % at ss_hot, -0.63 against -0.24 % at ff_cold; inl_x1
+   0.59 % at tt, 1.99 % at ss_hot, 1.27 % at ss_cold, 0.42 % at ff_cold
+   (model bench, extracted core). This is the model now: it errs on the
+   pessimistic side.
+3. Slew rate fitted so that the equations meet the core's own rise 16 ns into
+   the 40 mA drawn from IN: 0.025 to 0.072 V/ns and a compression of -20 to
+   -42 %. The core first dips with SUM through CF and takes some 10 ns to
+   reach its slew, which one pole with a tanh cannot follow; this fit was not
+   kept, nor a lag on the error before the tanh fitted to the same run (50 mV
+   rms from the core's rise). What is left to try is the amplifier as a transconductance into VINT
+   with its load and Miller capacitor (two states), fitted to the same block
+   run.
+
 function_mismatch (full scale with ten samples at ss_cold, at most 2 %):
 
 1. First landing: 3.47 %, 3 of 10 samples over 2 % (fullscale, schematic).

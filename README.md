@@ -53,8 +53,11 @@ core's schematic. Both run at the corners of the specification: tt (3.3 V,
 and ff_cold (3.6 V, -40 C, R and C low), with ten fixed-seed mismatch samples
 where a row asks for them. "Where" names the worst corner. The status is the
 extracted one. Rows that are not met stand in [signoff/pending](signoff/pending)
-with their reason; the model's rows are not measured because the model is not
-built yet. The noise is an estimate from .noise weighted by 2(1 - cos wT) with
+with their reason. The rows of the model bench (inl_x1, inl_x16,
+model_agreement, model_compression) come from the channel's Python model,
+fitted at each corner to block runs of the same netlist and held against a
+transistor run of the whole channel; on the schematic they are fitted to the
+schematic core. The noise is an estimate from .noise weighted by 2(1 - cos wT) with
 T = 300 ns, not a transient record. The report of `signoff run` labels these
 rows "schematic" because the blocks around the core are; each run's cells.spice
 holds the core's extracted netlist. The drawn core passes the kit's KLayout
@@ -69,8 +72,8 @@ run's report).
 | x1_gain | 3.4 to 4.6 mV/pC | 4.524 | ff_cold (4 runs) | 3.896 | 3.53 | ss_hot (4 runs) | gain | met |
 | gain_ratio | 15.84 to 16.16  | 15.97 | ss_hot (4 runs) | 15.98 | 15.97 | ss_hot (4 runs) | ratio | met |
 | gain_ratio_mismatch | 15.84 to 16.16  | 15.96 | tt sample 10 (10 runs) |  | 15.95 | tt sample 2 (10 runs) | ratio | met |
-| inl_x1 | at most 0.8 % | not measured |  | | not measured | | model | open |
-| inl_x16 | at most 0.8 % | not measured |  | | not measured | | model | open |
+| inl_x1 | at most 0.8 % | 1.674 | ss_hot (4 runs) | 0.5861 | 1.99 | ss_hot (4 runs) | model | met at tt, open at ss_hot |
+| inl_x16 | at most 0.8 % | 0.1192 | ss_hot (4 runs) | 0.09241 | 0.1187 | ss_hot (4 runs) | model | met |
 | noise_x16 | at most 2.5 mV | 1.99 | ss_hot |  | 1.944 | ss_hot | noise | met |
 | decay_fit | at most 0.1 % | 0.08563 | ss_cold (4 runs) | 0.06805 | 0.07625 | ss_cold (4 runs) | decay | met |
 | zin_min | at least 42 ohm | 44.98 | ss_cold (4 runs) | 53.7 | 44.95 | ss_cold (4 runs) | zin | met |
@@ -78,7 +81,7 @@ run's report).
 | power | at most 15 mW | 14.47 | tt | 14.47 | 14.47 | tt | power | met |
 | noise_x16_stretch | at most 1.6 mV | 1.99 | ss_hot |  | 1.944 | ss_hot | noise | missed (stretch) |
 | pulse_width_stretch | at most 5 % | 0.6149 | ss_cold (4 runs) | 0.4975 | 0.6403 | ss_cold (4 runs) | pulsewidth | met (stretch) |
-| model_agreement | at most 2 % | not measured |  | | not measured | | model | open |
+| model_agreement | at most 2 % | 1.165 | ss_hot (4 runs) | 0.8968 | 1.181 | ss_hot (4 runs) | model | met |
 | decay_tau | 1.5 to 2.5 us | 1.744 | ss_cold (4 runs) | 2.112 | 2.322 | ss_hot (4 runs) | decay | met |
 | function_tt | 1.07 to 1.49 V | 1.242 | tt | 1.194 | 1.194 | tt | chain | met |
 | function_corners | at most 2 % | 1.231 | ss_cold (4 runs) | 0.2857 | 1.632 | ss_cold (4 runs) | fullscale | met |
@@ -89,6 +92,8 @@ run's report).
 | pm_replica | at least 45 deg | 87.76 | ss_hot (4 runs) | 87.71 | 87.71 | tt (4 runs) | stability | met |
 | pm_bias | at least 45 deg | 81.05 | ss_hot (4 runs) | 83.52 | 81.05 | ss_hot (4 runs) | stability | met |
 | startup | at most 50 us | not measured |  | | not measured | | startup | open |
+| model_compression | at most 0.5 pp | 1.741 | ss_hot (4 runs) | 0.9254 | 2.215 | ss_hot (4 runs) | model | open |
+| psrr_x16_1mhz | at least 40 dB | -0.9959 | ss_hot (2 runs) | 2.658 | -0.7395 | ss_hot (2 runs) | psrr | missed (stretch) |
 | fullscale_vterm_offset | at most 2 % | 1.461 | ff_cold vtoff=-0.001 (8 runs) |  | 1.526 | ss_cold vtoff=-0.001 (8 runs) | fullscale | met |
 | pileup | at most 2 % | 1.705 | ss_cold (4 runs) | 1.088 | 1.506 | ss_cold (4 runs) | pileup | met |
 | x16_recovery | at most 1 mV | 0.1627 | ss_hot (4 runs) | 0.09148 | 0.1853 | ss_hot (4 runs) | recovery | met |
@@ -118,6 +123,11 @@ On a fresh machine, from the project's root:
     make run      # the channel at tt from a supply ramp: 20 pC and 500 pC, both outputs' gains
     make test     # the tests: pytest, the drawn core, then signoff run on each configuration in signoff/
 
+and, for the channel's transfer without a transistor run of the channel,
+
+    make model    # the model at tt: both ranges' transfer and INL, and doc/model_transfer.png
+    python3 model/report.py build/model/spec/model/tt/params.json --charge 350
+
 `make run` prints, among the measures, `x16_20pc` (the x16 change for 20 pC),
 `x1_gain_20pc`, `x16_gain_20pc` and `x1_gain_500pc` in mV/pC. `.ci/run` installs
 what the tests use and runs `make test`. `make layout` draws the core into
@@ -127,7 +137,8 @@ testbench on the schematic core, `make crossings` runs them once at the
 crossings of the specification's ranges (doc/crossings.rst), `make plots` redraws
 the PNG curves of the datasheet from the last full run,
 `python3 doc/layout_plot.py` the picture of the core, and
-`python3 doc/results.py` the table above.
+`python3 doc/results.py` the table above and the datasheet's results and
+characteristics tables.
 
 ## Layout of the project
 
@@ -135,9 +146,14 @@ the PNG curves of the datasheet from the last full run,
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits |
 | bench/ | one ngspice deck a figure group, the post-processing scripts beside them |
+| model/ | the channel's error-and-noise model (channel.py), its command bench and block-run decks, and its report |
 | layout/ | the core's klayout.db script and the finger merge of its extracted netlist |
 | signoff/ | the sign-off configurations, the locked limits (copies), the crossings configuration and the pending list |
-| tests/ | pytest tests of the post-processing; tests/cases holds inputs the project wrote, tests/faults the planted faults |
+| tests/ | pytest tests of the post-processing and the model; tests/cases holds inputs the project wrote, tests/faults the planted faults |
 | doc/ | datasheet, changes, design review, failure notes, PNG curves and their generator |
 
-The channel's Python model is not built yet and stands in signoff/pending.
+Planted faults ([[fault]] entries, each a patch applied to a copy): the x1
+reference tapped one unit low (tests/faults/x1_tap_low.patch, caught by the
+model's inl_x1), one unit left out of the x16 feedback resistor
+(tests/faults/x16_rf_short.patch, caught by gain_ratio), and N tapped one unit
+early in the drawn core (tests/faults/rs_tap.patch, caught by LVS).
