@@ -9,13 +9,14 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side (the channel's start-up bench is its longest single run),
-# each into its own log, printed in turn; any failure fails the target
+# each into its own log, printed in turn, then the pending list; any failure fails the target
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc) & done; wait; \
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
-	  cat build/$$name.signoff.log; [ "$$(cat build/$$name.signoff.rc)" = 0 ] || status=1; done; exit $$status
+	  cat build/$$name.signoff.log; [ "$$(cat build/$$name.signoff.rc)" = 0 ] || status=1; done; \
+	echo "== signoff/pending: rows not met yet and parts not built yet"; cat signoff/pending; exit $$status
 
 # the channel at tt from a supply ramp: 20 pC and 500 pC, both outputs' gains
 run:

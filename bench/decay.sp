@@ -16,5 +16,7 @@ set wr_vecnames
 set wr_singlescale
 run
 wrdata decay.txt v(x16)
+* ngspice -b would run the .tran again after this block
+quit
 .endc
 .end
