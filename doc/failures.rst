@@ -175,18 +175,18 @@ R1 current of the ac run together). Second, the core slews at 500 pC (40 mA
 peak, VINT rising about 0.2 V/ns); a tanh limit at the core's fastest rise
 under 40 mA drawn from IN now stands for it. See the attempts below.
 
-Model bench: a plain operating point at tt sits in the other range
-------------------------------------------------------------------
+A plain operating point at tt sits in the other range (open)
+------------------------------------------------------------
 
 The supply-rejection bench starts from a power-up (a transient operating
-point), and at tt its range latch RSELN comes up high; every bench that starts
-from a plain operating point, and the model's block runs, find RSELN low at tt
-(with the comparator's output high). X1 rests at 2.6158 V against 2.6187 V, the
-noise at tt reads 2.10 mV against 1.94 mV at ss_hot, and X16's supply rejection
-at 1 MHz reads 1.2 dB against 2.7 dB (psrr, tt, extracted core). The other
-three corners agree. Both ranges are valid terminations, and the rows judged at
-tt (power, function_tt) stay inside their limits, but the tt column of those
-benches is the other range's. Not mended yet: the fix is the power-up
+point), and at tt its range latch RSELN comes up high (3.3 V, psrr, tt,
+extracted core). Every bench that starts from a plain operating point, and the
+model's block runs, find RSELN low at tt (3.6 nV, model bench, tt) with the
+range comparator's output high. X1 rests at 2.6158 V (gain, tt, extracted
+core) against 2.6187 V after the power-up (psrr, tt, extracted core). The
+other three corners agree. Both ranges are valid terminations, and the rows
+judged at tt (power, function_tt) stay inside their limits, but the tt column
+of those benches is the other range's. Not mended yet: the fix is the power-up
 operating point in each of those decks, or a node set on the latch; it stands
 as op_range in signoff/pending.
 

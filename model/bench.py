@@ -18,8 +18,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import waves  # noqa: E402  (bench/, put on the path by blocks)
-from channel import (RANGES, READ_NS, Channel, ModelError, after_sampling_mv, compression_pct,  # noqa: E402
-                     range_inl_pct)
+from channel import RANGES, READ_NS, Channel, ModelError, compression_pct, range_inl_pct  # noqa: E402
+from noise_cds import after_sampling  # noqa: E402  (the benches' weighting by 2(1 - cos wT))
 
 PULSES_PC = (6.0, 30.0, 100.0, 500.0)
 FIRST_US, APART_US = 2.0, 30.0
@@ -120,23 +120,23 @@ def main():
         for name, value in compressions(model, reference).items():
             print_figure(name, value)
 
+        # noise: each output's .noise spectrum after correlated sampling (an estimate)
+        spectra = {name: blocks.spectrum(folder / f"noise_{name}.txt") for name in ("x16", "x1", "vint")}
         for output in ("x16", "x1"):
-            frequency, density, total = blocks.noise_mv(folder / f"noise_{output}.txt")
-            print_figure(f"noise_{output}_mv", total)
+            print_figure(f"noise_{output}_mv", 1e3 * after_sampling(*spectra[output], READ_NS * 1e-9))
         # the front end's share of X16's noise: S_X16 = |X16/VINT|^2 S_VINT + S_stage
         ac = waves.read(folder / "ac.txt")
         f_ac = ac[next(iter(ac))]
         through = np.abs(waves.column(ac, "v(x16)") / waves.column(ac, "v(vint)"))
-        frequency, vint_density, _ = blocks.noise_mv(folder / "noise_vint.txt")
+        frequency, vint_density = spectra["vint"]
         reach = frequency <= f_ac[-1]
         carried = np.interp(np.log(frequency[reach]), np.log(f_ac), through) * vint_density[reach]
-        print_figure("noise_x16_frontend_mv", after_sampling_mv(frequency[reach], carried))
-        # a thermal 50 ohm source beside the noiseless cable: 4kTR in series with the signal source
-        source = np.sqrt(4 * BOLTZMANN * (temp + 273.15) * 50) * np.abs(waves.column(ac, "v(x16)"))
-        with_source = np.hypot(total_x16 := blocks.noise_mv(folder / "noise_x16.txt")[2],
-                               after_sampling_mv(f_ac, source))
-        print_figure("noise_x16_thermal_source_mv", with_source)
-        print_figure("noise_x16_cable_mv", total_x16)
+        print_figure("noise_x16_frontend_mv", 1e3 * after_sampling(frequency[reach], carried, READ_NS * 1e-9))
+        # a thermal source resistance beside the noiseless cable: 4kTR in series with the signal source
+        source = np.sqrt(4 * BOLTZMANN * (temp + 273.15) * blocks.SOURCE_OHM) * np.abs(waves.column(ac, "v(x16)"))
+        print_figure("noise_x16_thermal_source_mv",
+                     1e3 * np.hypot(after_sampling(*spectra["x16"], READ_NS * 1e-9),
+                                    after_sampling(f_ac, source, READ_NS * 1e-9)))
     except (ModelError, blocks.BadData) as error:
         sys.exit(f"model bench: {error}")
 

@@ -109,11 +109,10 @@ def front_end(frequency, z, split, parameters, low, high):
     return float(np.max(np.abs(fit.fun)))
 
 
-def noise_mv(path, interval=300e-9):
-    from channel import after_sampling_mv
+def spectrum(path):
+    """(frequency, V/rtHz) of a .noise run's output spectrum."""
     columns = waves.read(path)
-    frequency, density = columns[next(iter(columns))], waves.column(columns, "onoise_spectrum", path)
-    return frequency, density, after_sampling_mv(frequency, density, interval)
+    return columns[next(iter(columns))], waves.column(columns, "onoise_spectrum", path)
 
 
 def parameters(folder, header, netlist, corner, temp):

@@ -31,7 +31,8 @@ A range reads its output 300 ns after the pulse starts against its level at the 
 benches do, and its gain is that change over the metered charge. INL is the largest distance
 from the straight line fitted to a range, as a percentage of the line's span over the range.
 Noise is the .noise spectrum after correlated sampling, N^2 = integral of S(f) 2 (1 - cos 2 pi f T) df,
-an estimate (ngspice's devices are silent in a transient)."""
+an estimate (ngspice's devices are silent in a transient), weighted as the noise bench weighs it
+(bench/noise_cds.py)."""
 
 import json
 from dataclasses import asdict, dataclass, field
@@ -279,9 +280,3 @@ def range_inl_pct(charges, outputs, output):
 def compression_pct(small_gain, full_gain):
     """Signed change of the gain at full scale against the gain at a fifth of it."""
     return 100 * (full_gain / small_gain - 1)
-
-
-def after_sampling_mv(frequency, density, interval=READ_NS * 1e-9):
-    """rms (mV) of the difference of two samples `interval` apart, from a one-sided V/rtHz density."""
-    weight = 2 * (1 - np.cos(2 * np.pi * np.asarray(frequency) * interval))
-    return 1e3 * np.sqrt(np.trapezoid(np.asarray(density) ** 2 * weight, frequency))

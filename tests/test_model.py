@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import blocks  # noqa: E402
 from bench import compressions, transistor_gains, pulse_times, PULSES_PC  # noqa: E402
-from channel import (Channel, ModelError, Parameters, after_sampling_mv, compression_pct,  # noqa: E402
-                     inl_pct, range_inl_pct, x16_baseline_shift)
+from channel import (Channel, ModelError, Parameters, compression_pct, inl_pct, range_inl_pct,  # noqa: E402
+                     x16_baseline_shift)
 
 VINT = np.linspace(0.2, 3.0, 60)
 X16IN = np.linspace(0.35, 0.55, 60)
@@ -97,14 +97,6 @@ def test_the_worse_compression_error_is_taken_in_either_order():
     assert compressions(model, reference)["compression_error_pp"] == pytest.approx(2.0)
     model[30.0], model[500.0] = (30, 0, 60.3), (500, 3.88, 0)     # x1 3.0 pp, x16 0.5 pp
     assert compressions(model, reference)["compression_error_pp"] == pytest.approx(3.0)
-
-
-def test_white_noise_after_sampling_has_its_known_rms():
-    frequency = np.linspace(0, 1e9, 200001)
-    density, interval = 1e-6, 300e-9
-    top = frequency[-1]
-    known = np.sqrt(2 * density ** 2 * (top - np.sin(2 * np.pi * top * interval) / (2 * np.pi * interval)))
-    assert after_sampling_mv(frequency, np.full_like(frequency, density)) == pytest.approx(known * 1e3, rel=1e-3)
 
 
 def write_pulses(path, x1_step=-0.4, x16_step=0.36, swap=False):
