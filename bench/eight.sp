@@ -181,4 +181,19 @@ cx16_8 x16_8 0 5p
 .meas tran quiethigh max v(x16_8) from={t1} to={t1+3u}
 .meas tran quietlow min v(x16_8) from={t1} to={t1+3u}
 .meas tran crosstalk_mv param='1e3*max(quiethigh-quiet0, quiet0-quietlow)'
+.meas tran rseln avg v(rseln)
+.meas tran range_cmp avg v(xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xbias.lq)={latch_high*vdd}
+.control
+op
+if v(xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
+run
+quit
+.endc
 .end

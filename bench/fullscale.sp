@@ -43,9 +43,20 @@ vsig src vterm pwl(0 0 {ta} 0 {ta+6n} {-qa*8e9} {ta+25n} 0
 .meas tran compression_pct param='100*max(abs(x16_full/x16_small-1), abs(x1_full/x1_small-1))'
 
 * both outputs and the charge meter for the datasheet's curves (doc/plots.py)
+.meas tran rseln avg v(xtop.rseln)
+.meas tran range_cmp avg v(xtop.xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xtop.xbias.lq)={latch_high*vdd}
 .control
 set wr_vecnames
 set wr_singlescale
+op
+if v(xtop.xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
 run
 wrdata fullscale.txt v(x1) v(x16) v(qint)
 * ngspice -b would run the .tran again after this block, and the param measures fail on that pass

@@ -15,4 +15,19 @@ vsig src vterm pwl(0 0 {t1} 0 {t1+6n} {-q1*8e9} {t1+25n} 0)
 .meas tran x1a find v(x1) at={t1}
 .meas tran x1b find v(x1) at={t1+300n}
 .meas tran x1_gain param='(x1b-x1a)/qin*1e-9'
+.meas tran rseln avg v(xtop.rseln)
+.meas tran range_cmp avg v(xtop.xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xtop.xbias.lq)={latch_high*vdd}
+.control
+op
+if v(xtop.xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
+run
+quit
+.endc
 .end

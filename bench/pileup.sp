@@ -10,7 +10,18 @@ vsig src vterm pwl(0 0 {t1} 0 {t1+6n} {-qbig*8e9} {t1+25n} 0
 .include chargemeter.spice
 
 .tran 1n 40.4u 0 20n
+.meas tran rseln avg v(xtop.rseln)
+.meas tran range_cmp avg v(xtop.xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xtop.xbias.lq)={latch_high*vdd}
 .control
+op
+if v(xtop.xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
 run
 meas tran qpile0 find v(qint) at=2.295u
 meas tran qpile1 find v(qint) at=2.6u
@@ -27,5 +38,6 @@ run
 meas tran base find v(x1) at=2.6u
 let error_pct = 100*abs(((tran1.pile-base)/tran1.qpile)/((tran1.alone1-tran1.alone0)/tran1.qalone)-1)
 print error_pct
+quit
 .endc
 .end

@@ -30,4 +30,19 @@ vsig src vterm pwl(0 0 {ta} 0 {ta+6n} {-200*q/10n} {ta+10n} 0
 .meas tran gain_25ns param='(x1b1-x1b0)/qinb*1e-9'
 .meas tran gain_40ns param='(x1c1-x1c0)/qinc*1e-9'
 .meas tran gain_change_pct param='100*max(abs(gain_10ns/gain_25ns-1), abs(gain_40ns/gain_25ns-1))'
+.meas tran rseln avg v(xtop.rseln)
+.meas tran range_cmp avg v(xtop.xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xtop.xbias.lq)={latch_high*vdd}
+.control
+op
+if v(xtop.xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
+run
+quit
+.endc
 .end

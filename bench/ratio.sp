@@ -42,4 +42,19 @@ vsig src vterm pwl(0 0 {t1} 0 {t1+6n} {-q1*8e9} {t1+25n} 0
 .meas tran x1_gain param='slope1*1e-9'
 .meas tran x16_gain param='-slope16*1e-9'
 .meas tran ratio param='-slope16/slope1'
+.meas tran rseln avg v(xtop.rseln)
+.meas tran range_cmp avg v(xtop.xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xtop.xbias.lq)={latch_high*vdd}
+.control
+op
+if v(xtop.xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
+run
+quit
+.endc
 .end

@@ -14,4 +14,19 @@ vsense srcr in 0
 .meas tran x16_before find v(x16) at={t1}
 .meas tran x16_after find v(x16) at={t1+40u}
 .meas tran x16in_shift_mv param='1e3*abs(after-before)'
+.meas tran rseln avg v(xtop.rseln)
+.meas tran range_cmp avg v(xtop.xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xtop.xbias.lq)={latch_high*vdd}
+.control
+op
+if v(xtop.xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
+run
+quit
+.endc
 .end

@@ -34,6 +34,15 @@ ipish 0 vgsh dc 0 ac 0
 .control
 set wr_vecnames
 set wr_singlescale
+* the range latch is bistable at DC, so the operating point is the end of a power-up (optran):
+* VDD and the board reference rise together in 10 us, the range is latched on valid references
+* and REL has risen by 100 us; each analysis below repeats it
+optran 0 0 0 100n 100u 10u
+op
+let rseln = v(rseln)
+let range_cmp = v(xbias.d)
+let rel = v(rel)
+print rseln range_cmp rel
 alter @vpint[acmag] = 1
 ac dec 20 1 10g
 wrdata int_v.txt v(vint)

@@ -39,4 +39,19 @@ rsrcb inb vterm 50
 .meas tran vrefbhigh max v(vrefb) from={t1} to={t1+3u}
 .meas tran vrefblow min v(vrefb) from={t1} to={t1+3u}
 .meas tran vrefb_move_mv param='1e3*max(vrefbhigh-vrefb0, vrefb0-vrefblow)'
+.meas tran rseln avg v(rseln)
+.meas tran range_cmp avg v(xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xbias.lq)={latch_high*vdd}
+.control
+op
+if v(xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
+run
+quit
+.endc
 .end
