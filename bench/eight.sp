@@ -2,7 +2,15 @@ dualrange eight: eight channels on one bias with rail resistance, rest levels, c
 .include chip.spice
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
-.include reference.spice
+
+* the board reference: VREF apart through 10 ohm and 100 nF; the VTERM plane through the
+* reference's 0.1 ohm with 10 uF of bulk, and from it a VTERM pin a channel
+rrefv refb vref 10
+cvref vref 0 100n
+rrefi refb plane 0.1
+cplane plane 0 10u
+rext rext 0 20k
+.include vterm_pin.spice
 .param qbusy=500p qall=100p t1=2u t2=32u
 
 * rails: 0.05 ohm of VDD and of VSS between neighbours, 0.4 ohm across the row
@@ -33,92 +41,106 @@ cw_rseln rseln vss0 800f
 cw_rel rel vss0 800f
 
 * channels 1 to 7 take 500 pC at t1 and channel 8 rests; all take 100 pC at t2
-vbusy srcb vterm pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
-vquiet srcq vterm pwl(0 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
-rsrc1 srcb s1 50
+xpin1 plane pad1 vterm1 vterm_pin
+vsig1 src1 pad1 pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc1 src1 s1 50
 vsense1 s1 in1 0
 fq1 0 q1 vsense1 1
 cq1 q1 0 1p
 rq1 q1 0 1g
 cpad1 in1 vss1 1.5p
-xch1 in1 vterm vref x1_1 x16_1 vrefb vgfb ish1 rseln rel vbn1 vdd1 vss1 dr_channel
+xch1 in1 vterm1 vref x1_1 x16_1 vrefb vgfb ish1 rseln rel vbn1 vdd1 vss1 dr_channel
 cw_ish1 ish1 vss0 200f
 cw_vbn1 vbn1 vss0 200f
 cx1_1 x1_1 0 5p
 cx16_1 x16_1 0 5p
-rsrc2 srcb s2 50
+xpin2 plane pad2 vterm2 vterm_pin
+vsig2 src2 pad2 pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc2 src2 s2 50
 vsense2 s2 in2 0
 fq2 0 q2 vsense2 1
 cq2 q2 0 1p
 rq2 q2 0 1g
 cpad2 in2 vss2 1.5p
-xch2 in2 vterm vref x1_2 x16_2 vrefb vgfb ish2 rseln rel vbn2 vdd2 vss2 dr_channel
+xch2 in2 vterm2 vref x1_2 x16_2 vrefb vgfb ish2 rseln rel vbn2 vdd2 vss2 dr_channel
 cw_ish2 ish2 vss0 200f
 cw_vbn2 vbn2 vss0 200f
 cx1_2 x1_2 0 5p
 cx16_2 x16_2 0 5p
-rsrc3 srcb s3 50
+xpin3 plane pad3 vterm3 vterm_pin
+vsig3 src3 pad3 pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc3 src3 s3 50
 vsense3 s3 in3 0
 fq3 0 q3 vsense3 1
 cq3 q3 0 1p
 rq3 q3 0 1g
 cpad3 in3 vss3 1.5p
-xch3 in3 vterm vref x1_3 x16_3 vrefb vgfb ish3 rseln rel vbn3 vdd3 vss3 dr_channel
+xch3 in3 vterm3 vref x1_3 x16_3 vrefb vgfb ish3 rseln rel vbn3 vdd3 vss3 dr_channel
 cw_ish3 ish3 vss0 200f
 cw_vbn3 vbn3 vss0 200f
 cx1_3 x1_3 0 5p
 cx16_3 x16_3 0 5p
-rsrc4 srcb s4 50
+xpin4 plane pad4 vterm4 vterm_pin
+vsig4 src4 pad4 pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc4 src4 s4 50
 vsense4 s4 in4 0
 fq4 0 q4 vsense4 1
 cq4 q4 0 1p
 rq4 q4 0 1g
 cpad4 in4 vss4 1.5p
-xch4 in4 vterm vref x1_4 x16_4 vrefb vgfb ish4 rseln rel vbn4 vdd4 vss4 dr_channel
+xch4 in4 vterm4 vref x1_4 x16_4 vrefb vgfb ish4 rseln rel vbn4 vdd4 vss4 dr_channel
 cw_ish4 ish4 vss0 200f
 cw_vbn4 vbn4 vss0 200f
 cx1_4 x1_4 0 5p
 cx16_4 x16_4 0 5p
-rsrc5 srcb s5 50
+xpin5 plane pad5 vterm5 vterm_pin
+vsig5 src5 pad5 pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc5 src5 s5 50
 vsense5 s5 in5 0
 fq5 0 q5 vsense5 1
 cq5 q5 0 1p
 rq5 q5 0 1g
 cpad5 in5 vss5 1.5p
-xch5 in5 vterm vref x1_5 x16_5 vrefb vgfb ish5 rseln rel vbn5 vdd5 vss5 dr_channel
+xch5 in5 vterm5 vref x1_5 x16_5 vrefb vgfb ish5 rseln rel vbn5 vdd5 vss5 dr_channel
 cw_ish5 ish5 vss0 200f
 cw_vbn5 vbn5 vss0 200f
 cx1_5 x1_5 0 5p
 cx16_5 x16_5 0 5p
-rsrc6 srcb s6 50
+xpin6 plane pad6 vterm6 vterm_pin
+vsig6 src6 pad6 pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc6 src6 s6 50
 vsense6 s6 in6 0
 fq6 0 q6 vsense6 1
 cq6 q6 0 1p
 rq6 q6 0 1g
 cpad6 in6 vss6 1.5p
-xch6 in6 vterm vref x1_6 x16_6 vrefb vgfb ish6 rseln rel vbn6 vdd6 vss6 dr_channel
+xch6 in6 vterm6 vref x1_6 x16_6 vrefb vgfb ish6 rseln rel vbn6 vdd6 vss6 dr_channel
 cw_ish6 ish6 vss0 200f
 cw_vbn6 vbn6 vss0 200f
 cx1_6 x1_6 0 5p
 cx16_6 x16_6 0 5p
-rsrc7 srcb s7 50
+xpin7 plane pad7 vterm7 vterm_pin
+vsig7 src7 pad7 pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc7 src7 s7 50
 vsense7 s7 in7 0
 fq7 0 q7 vsense7 1
 cq7 q7 0 1p
 rq7 q7 0 1g
 cpad7 in7 vss7 1.5p
-xch7 in7 vterm vref x1_7 x16_7 vrefb vgfb ish7 rseln rel vbn7 vdd7 vss7 dr_channel
+xch7 in7 vterm7 vref x1_7 x16_7 vrefb vgfb ish7 rseln rel vbn7 vdd7 vss7 dr_channel
 cw_ish7 ish7 vss0 200f
 cw_vbn7 vbn7 vss0 200f
 cx1_7 x1_7 0 5p
 cx16_7 x16_7 0 5p
-rsrc8 srcq s8 50
+xpin8 plane pad8 vterm8 vterm_pin
+vsig8 src8 pad8 pwl(0 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
+rsrc8 src8 s8 50
 vsense8 s8 in8 0
 fq8 0 q8 vsense8 1
 cq8 q8 0 1p
 rq8 q8 0 1g
 cpad8 in8 vss8 1.5p
-xch8 in8 vterm vref x1_8 x16_8 vrefb vgfb ish8 rseln rel vbn8 vdd8 vss8 dr_channel
+xch8 in8 vterm8 vref x1_8 x16_8 vrefb vgfb ish8 rseln rel vbn8 vdd8 vss8 dr_channel
 cw_ish8 ish8 vss0 200f
 cw_vbn8 vbn8 vss0 200f
 cx1_8 x1_8 0 5p

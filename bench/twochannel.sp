@@ -2,8 +2,18 @@ dualrange twochannel: two channels on one bias, rest levels and crosstalk
 .include chip.spice
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
-.include reference.spice
 .param q1=500p t1=2u
+
+* the board reference: VREF apart through 10 ohm and 100 nF; the VTERM plane through the
+* reference's 0.1 ohm with 10 uF of bulk, and from it a VTERM pin a channel
+rrefv refb vref 10
+cvref vref 0 100n
+rrefi refb plane 0.1
+cplane plane 0 10u
+rext rext 0 20k
+.include vterm_pin.spice
+xpina plane pada vterma vterm_pin
+xpinb plane padb vtermb vterm_pin
 
 xbias rext vref vrefb vgfb isha ishb 0 0 0 0 0 0 rseln rel vbna vbnb vdd vdd vdd vdd vdd vdd vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
 cw_vrefb vrefb 0 400f
@@ -12,8 +22,8 @@ cw_isha isha 0 200f
 cw_ishb ishb 0 400f
 cw_vbna vbna 0 200f
 cw_vbnb vbnb 0 400f
-xcha ina vterm vref x1a x16a vrefb vgfb isha rseln rel vbna vdd 0 dr_channel
-xchb inb vterm vref x1b x16b vrefb vgfb ishb rseln rel vbnb vdd 0 dr_channel
+xcha ina vterma vref x1a x16a vrefb vgfb isha rseln rel vbna vdd 0 dr_channel
+xchb inb vtermb vref x1b x16b vrefb vgfb ishb rseln rel vbnb vdd 0 dr_channel
 cpada ina 0 1.5p
 cpadb inb 0 1.5p
 cx1a x1a 0 5p
@@ -22,9 +32,9 @@ cx1b x1b 0 5p
 cx16b x16b 0 5p
 
 * channel a takes 500 pC, channel b rests on its cable
-vsig src vterm pwl(0 0 {t1} 0 {t1+6n} {-q1*8e9} {t1+25n} 0)
+vsig src pada pwl(0 0 {t1} 0 {t1+6n} {-q1*8e9} {t1+25n} 0)
 rsrca src ina 50
-rsrcb inb vterm 50
+rsrcb inb padb 50
 
 .tran 0.5n {t1+3u} 0 20n
 .meas tran resta find v(xcha.vint) at={t1}
