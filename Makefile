@@ -3,7 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest signoff run plots crossings layout schematic model
 
-test: pytest layout signoff
+CORE_NETLIST := build/extracted/dr_intcore_merged.spice
+
+test: pytest $(CORE_NETLIST) signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -19,12 +21,14 @@ signoff:
 	echo "== signoff/pending: rows not met yet and parts not built yet"; cat signoff/pending; exit $$status
 
 # the channel at tt from a supply ramp: 20 pC and 500 pC, both outputs' gains
-run:
+run: $(CORE_NETLIST)
 	signoff sim signoff/dualrange.toml chain --corner tt
 
 # the drawn integrator core, build/gds/dr_intcore.gds, and its extracted netlist with merged fingers
-# (never committed)
-layout:
+# (never committed); the benches of the channel simulate the merged netlist
+layout: $(CORE_NETLIST)
+
+$(CORE_NETLIST): layout/dr_intcore.py layout/extract.toml layout/merge_fingers.py cells/dr_intcore.spice cells/dr_intamp.spice
 	$(PYTHON) layout/dr_intcore.py
 	signoff extract layout/extract.toml dr_intcore
 	$(PYTHON) layout/merge_fingers.py build/extracted/dr_intcore.spice build/extracted/dr_intcore_merged.spice
@@ -35,7 +39,7 @@ plots:
 # the model at tt: its block runs, then both ranges' transfer and INL, and doc/model_transfer.png;
 # python3 model/report.py build/model/spec/model/tt/params.json --charge 350 answers at one charge
 # (signoff sim exits non-zero when a row misses; the report then reads only this run's parameters)
-model:
+model: $(CORE_NETLIST)
 	rm -rf build/model
 	-signoff sim signoff/dualrange.toml model --corner tt --out build/model
 	$(PYTHON) model/report.py build/model/spec/model/tt/params.json --plot doc/model_transfer.png
@@ -47,6 +51,6 @@ schematic:
 # every bench once at the crossings of the specification's ranges, outside CI (doc/crossings.rst)
 CROSSINGS := ff_hot_3v0,ss_cold_3v6,tt_cold_rchigh,ff_cold_rchigh
 BENCHES := gain ratio decay zin noise power fullscale chain stability startup pulsewidth pileup recovery twochannel eight psrr model
-crossings:
+crossings: $(CORE_NETLIST)
 	mkdir -p build
 	signoff sim signoff/crossings/dualrange.toml $(BENCHES) --corner $(CROSSINGS) --out build/crossings | tee build/crossings.log

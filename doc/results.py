@@ -274,6 +274,15 @@ def rst(markdown):
 
 # ---- the datasheet's characteristics ----
 
+# words of a row's text that name a netlist; the table's netlist column names the run's own instead
+NETLIST_WORDS = re.compile(r",? (?:on the |the )?(?:extracted|schematic) core\b|,? \((?:transistors|model|extracted core|schematic core)\)")
+
+
+def parameter(row):
+    """A row's text without the netlist it names, so that it can stand beside any run's figure."""
+    return NETLIST_WORDS.sub("", row.get("about", row["name"])).strip() or row["name"]
+
+
 HEADER = ["Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Bench", "Netlist", "Status"]
 WIDTHS = "26 16 9 6 9 6 8 8 8 14"
 
@@ -291,7 +300,7 @@ def characteristics(spec_rows, found, open_rows, core, corners):
             low, high, middle = least(entries), greatest(entries), typical(entries, row)
             cells = [f"{low['value']:.4g}" + f" ({low['where']})" * several, f"{middle['value']:.4g}" if middle else "",
                      f"{high['value']:.4g}" + f" ({high['where']})" * several]
-        lines.append([row.get("about", row["name"]), condition_of(row, entries, corners), *cells, row.get("unit", ""), limit(row),
+        lines.append([parameter(row), condition_of(row, entries, corners), *cells, row.get("unit", ""), limit(row),
                       bench, "model" if bench == "model" else core if entries else "", status(row, entries, open_rows)])
     return lines
 

@@ -169,3 +169,23 @@ def test_script_stops_on_a_garbled_run(tmp_path):
     assert "error:" in done.stderr and "'error', not a number" in done.stderr
     assert "Traceback" not in done.stderr
     assert not (tmp_path / "out.rst").exists()
+
+
+@pytest.mark.parametrize("about, shown", [
+    ("x16 output noise after correlated sampling, T = 300 ns, extracted core (estimate from .noise)",
+     "x16 output noise after correlated sampling, T = 300 ns (estimate from .noise)"),
+    ("x1 charge gain, 100 pC, before trim (transistors)", "x1 charge gain, 100 pC, before trim"),
+    ("INL of the x1 range (model)", "INL of the x1 range"),
+    ("VINT's rest on the schematic core", "VINT's rest"),
+    ("the drawn core's rest level", "the drawn core's rest level"),
+])
+def test_a_rows_text_drops_the_netlist_it_names(about, shown):
+    assert results.parameter({"name": "row", "about": about}) == shown
+
+
+def test_the_netlist_column_comes_from_the_run_beside_a_row_that_names_another():
+    row = {"name": "noise", "figure": "noise.x16_noise_mv", "max": 2.5, "unit": "mV", "corners": ["ss_hot"],
+           "about": "x16 noise, extracted core (estimate from .noise)"}
+    (line,) = results.characteristics([row], {"noise": entries(("ss_hot", 1.99))}, set(), "schematic", ["tt", "ss_hot"])
+    assert "extracted" not in line[0]
+    assert line[results.HEADER.index("Netlist")] == "schematic"
