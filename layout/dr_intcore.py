@@ -67,9 +67,9 @@ def rows(count, row):
 GROUPS = [
     # input pair: five rows of 40 units, checkerboard, so that both centroids coincide
     ("pair", [(NMOS, 10, 1.5, *units(checker(40, "AB"[r % 2]), PAIR, "tail"), "VSS") for r in range(5)]),
-    ("load", [(PMOS, 10, 2, *units(checker(23, "AB"[r % 2]), LOAD, "VDD"), "VDD") for r in range(2)]),
+    ("load", [(PMOS, 10, 2, *units(checker(23, "AB"[r % 2]), LOAD, "VDD"), "VDD") for r in range(4)]),
     ("tail", rows(2, (NMOS, 10, 2, *plain(30, "tail", "VBN", "VSS"), "VSS"))),
-    ("m6", rows(2, (PMOS, 10, 2, *plain(55, "VINT", "x", "VDD"), "VDD"))),
+    ("m6", rows(4, (PMOS, 10, 2, *plain(55, "VINT", "x", "VDD"), "VDD"))),
     ("m7", rows(2, (NMOS, 10, 2, *plain(36, "VINT", "VBN", "VSS"), "VSS"))),
     # ish mirror: reference and output interdigitated, each cascode in its own well; p-fingers
     # stay 20 um wide so that every point of p-diffusion is within 15 um of the n-tap ring
