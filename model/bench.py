@@ -81,10 +81,11 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         corner, temp = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
+        supply = float(os.environ["SIGNOFF_VDD"])
     except KeyError as error:
         sys.exit(f"model bench: {error.args[0]} is not set (run it through signoff)")
     try:
-        parameters = blocks.parameters(folder, header, netlist, corner, temp)
+        parameters = blocks.parameters(folder, header, netlist, corner, temp, supply)
         parameters.save(folder / "params.json")
         channel = Channel(parameters)
         print_figure("r_term_ohm", parameters.r_term)
@@ -92,10 +93,16 @@ def main():
         print_figure("z_sum_ohm", parameters.z_sum)
         print_figure("k_split", parameters.k)
         print_figure("k_measured", parameters.extra["k_measured"])
-        print_figure("k_pulse", parameters.k_pulse)
         print_figure("cf_pf", parameters.c_f * 1e12)
+        print_figure("csum_pf", parameters.c_sum * 1e12)
+        print_figure("ccomp_pf", parameters.c_comp * 1e12)
         print_figure("tau_us", parameters.r_t * parameters.c_f * 1e6)
-        print_figure("gbw_mhz", parameters.w_a / 2 / np.pi / 1e6)
+        print_figure("gbw_mhz", parameters.gbw / 2 / np.pi / 1e6)
+        print_figure("gm2_ms", parameters.g_m2 * 1e3)
+        print_figure("cc_pf", parameters.c_c * 1e12)
+        print_figure("i_tail_ma", parameters.i_tail * 1e3)
+        print_figure("i_source_ma", parameters.i_source * 1e3)
+        print_figure("i_sink_ma", parameters.i_sink * 1e3)
         print_figure("slew_v_per_ns", parameters.slew * 1e-9)
         print_figure("x1_lag_mhz", parameters.w_1 / 2 / np.pi / 1e6)
         print_figure("x16_lag_mhz", parameters.w_16 / 2 / np.pi / 1e6)
@@ -107,8 +114,9 @@ def main():
             print_figure(f"inl_{output}_pct", range_inl_pct(charges, outputs, output))
         (folder / "transfer.csv").write_text("\n".join(lines) + "\n")
 
-        blocks.simulate("pulses.sp", folder, header, netlist,
-                        {"pwl": pwl(), "stop": f"{pulse_times()[-1] + 0.4:g}u"}, minutes=25)
+        log = blocks.simulate("pulses.sp", folder, header, netlist,
+                              {"pwl": pwl(), "stop": f"{pulse_times()[-1] + 0.4:g}u"}, minutes=25)
+        blocks.range_state(log, supply, "block run 3")
         reference = transistor_gains(folder / "pulses.txt")
         model = {}
         for nominal, (charge, _, _) in reference.items():

@@ -1,38 +1,54 @@
 """The channel's error model: the equations, with their parameters taken from block runs.
 
 A charge Q leaves IN as the benches' pulse: a triangle of 6 ns rise and 25 ns base, a Norton
-current iN = Q p(t) beside the cable's 50 ohm, Rsrc. At IN it splits between the termination and
-the integrator's input resistor R1, which ends on SUM. SUM sits below its rest by the loop's
-error e, so that
+current iN = Q p(t) beside the cable's 50 ohm, Rsrc, and the termination, Rterm, together
+Rp = Rterm || Rsrc. From IN the input network reaches SUM through R1a to M, where Ccomp spreads
+the edge, and R1b, with the range leg g1x beside them while RSELN is low. Every voltage below is
+taken from its rest: IN a, M m, SUM s, VINT v. IN has no capacitance of its own worth keeping:
 
-    iR1 = (Rp iN - e) / (Rp + R1),      Rp = Rterm || Rsrc
+    a = (-iN + g1a m + g1x s) / (1/Rp + g1a + g1x)
+    Ccomp dm/dt = g1a (a - m) - g1b (m - s)
 
-The charge on CF, whose voltage is u = v + e (v = VINT - VINT0), grows with iR1 and falls with
-the T network's DC current I_T(v), a static sweep of the core; the amplifier drives v with its
-gain-bandwidth wa until the error equals its static value E(v), from the same sweep:
+SUM carries its own capacitance Cs (the pair's gates, wiring) and CF up to VINT, and takes the
+T network's DC current I_T(v), a static sweep of the core:
 
-    CF du/dt = iR1 - I_T(v)             dv/dt = SR tanh(wa (u - v - E(v)) / SR)
+    Cs ds/dt + CF d(s - v)/dt = g1b (m - s) + g1x (a - s) + I_T(v)
 
-where the input pair's tanh limits the rise to the slew rate SR, the fastest rise of VINT that
-a block run of the core gives with 40 mA (the largest pulse's peak) drawn from IN for 12 ns.
-This amplifier is the model's weakest term: the core's output first dips with SUM through CF
-and takes some 10 ns to reach its slew, which one pole and a tanh do not follow; the model's
-compression at full scale is held against a transistor run (compression_error_pp).
-At DC this gives the split Rterm / (Rterm + R1 + Zsum) with SUM's impedance Zsum = R_T / A0;
-above the decay's corner SUM's impedance is 1 / (CF wa). Each output stage is its static
-transfer F (a DC sweep of the block) followed by a first-order lag w from an ac run of the
-block; X16's input is VINT through the coupling divider r:
+The integrator amplifier is the usual two-stage macromodel. The input pair turns its tail
+current Itail into the first-stage node X (voltage x, capacitance C1) with the pair's law; the
+second stage turns x into a current at VINT, clipped at its source and sink limits; the Miller
+capacitor Cc with its zero resistor Rz joins X to VINT (w is the voltage on Cc); VINT's load is CF,
+its own capacitance CL (the output stages' inputs, wiring) and the DC load that the second stage
+supplies where X sits at its static level X(v), from the same sweep:
+
+    vd = -s - E(v)                                  i1 = Itail tanh(gm1 vd / Itail)
+    C1 dx/dt = -i1 - ic                             ic = (x - v - w) / Rz,   Cc dw/dt = ic
+    CL dv/dt + CF d(v - s)/dt = i2(x) - i2(X(v)) + ic      i2(x) = clip(-gm2 x, -Isink, Isource)
+
+The input the pair sees is SUM below its rest less the loop's static error E(v), from the same
+sweep, so that at DC the error is E(v) and the first stage has no conductance of its own. At DC
+this gives the split Rterm / (Rterm + R1 + Zsum) with SUM's impedance Zsum = R_T / A0. The front
+network and SUM's node are read from an ac run of the blocks (their node voltages and the core's
+current); the amplifier's gm1, gm2, C1, Cc and CL are fitted to the same run and to a second
+one with a current probe into X (Rz Cc from the zero's node), and Itail, Isource and Isink to a large-step transient of the core: 40 mA drawn from
+IN, which the tail limits, and 10 mA pushed into it, which the output sink limits.
+
+Each output stage is its static transfer F (a DC sweep of the block) followed by a first-order
+lag w from an ac run of the block; X16's input is VINT through the coupling divider r:
 
     dx1/dt  = w1  (F1(VINT0 + v) - X10 - x1)
     dx16/dt = w16 (F16(X16IN0 + r v) - X160 - x16)
 
-The charge a bench meters is the cable's current, iN + V_IN / Rsrc with V_IN = -Rp (iN - iR1).
-A range reads its output 300 ns after the pulse starts against its level at the start, as the
-benches do, and its gain is that change over the metered charge. INL is the largest distance
-from the straight line fitted to a range, as a percentage of the line's span over the range.
-Noise is the .noise spectrum after correlated sampling, N^2 = integral of S(f) 2 (1 - cos 2 pi f T) df,
-an estimate (ngspice's devices are silent in a transient), weighted as the noise bench weighs it
-(bench/noise_cds.py)."""
+The node equations are stiff (Cs against R1b is tens of ps), so they are integrated by the
+second-order backward difference with Newton's method, in steps of 0.1 ns; the output stages'
+lags follow VINT by the trapezoidal rule.
+
+The charge a bench meters is the cable's current, iN + a / Rsrc. A range reads its output 300 ns
+after the pulse starts against its level at the start, as the benches do, and its gain is that
+change over the metered charge. INL is the largest distance from the straight line fitted to a
+range, as a percentage of the line's span over the range. Noise is the .noise spectrum after
+correlated sampling, N^2 = integral of S(f) 2 (1 - cos 2 pi f T) df, an estimate (ngspice's
+devices are silent in a transient), weighted as the noise bench weighs it (bench/noise_cds.py)."""
 
 import json
 from dataclasses import asdict, dataclass, field
@@ -43,10 +59,12 @@ from scipy.interpolate import PchipInterpolator
 
 READ_NS = 300.0        # the benches' readout, after the pulse starts
 RISE_NS, BASE_NS = 6.0, 25.0
-STEP_NS = 0.25         # fixed step of the integration: wu and w are tens of ns
+STEP_NS = 0.1          # fixed step of the integration: the edge is 6 ns, the Miller zero 9 ns
+NEWTON = 8             # most iterations a step; two or three are the rule
 RANGES = {"x1": (5.0, 500.0), "x16": (0.3, 30.0)}      # pC, the specification's fits
 POINTS = 111           # charges in each fit (the specification asks for at least 100)
 SENSE = {"x1": -1, "x16": 1}   # X1 falls and X16 rises as charge is drawn from IN
+M, S, V, X, W = range(5)       # the node equations' unknowns: M, SUM, VINT, X and the Miller voltage
 
 
 class ModelError(Exception):
@@ -58,16 +76,30 @@ class Parameters:
     """Everything the equations use; curves are (x, y) lists from the block runs."""
     corner: str
     r_term: float          # ohm, IN to VTERM
-    r_1: float             # ohm, IN to SUM
+    r_1: float             # ohm, IN to SUM at DC
     r_src: float           # ohm, the cable (the benches' source)
-    c_f: float             # F, fitted to the front end's ac run
-    w_a: float             # rad/s, the integrator amplifier's gain-bandwidth, fitted with CF
-    slew: float            # V/s, the core's fastest rise under 40 mA drawn from IN
+    g_1a: float            # S, IN to M
+    g_1b: float            # S, M to SUM
+    g_1x: float            # S, the range leg, IN to SUM (zero while RSELN is high)
+    c_comp: float          # F, M to ground
+    c_sum: float           # F, SUM to ground
+    c_f: float             # F, SUM to VINT
+    g_m1: float            # S, the input pair into X
+    i_tail: float          # A, the most the pair can turn into X
+    c_1: float             # F, X to ground
+    c_c: float             # F, the Miller capacitor, X to VINT through Rz
+    r_z: float             # ohm, the Miller zero's resistor
+    g_m2: float            # S, the second stage, X to VINT
+    i_source: float        # A, the most the second stage can source into VINT
+    i_sink: float          # A, the most it can sink from VINT
+    c_out: float           # F, VINT to ground
     r_t: float             # ohm, T network's DC transresistance at rest
     a_0: float             # the amplifier's DC gain at rest
     vint0: float           # V, VINT at rest
     t_curve: list          # [[VINT], [current into the core, A]]: the T network's static transfer
     e_curve: list          # [[VINT], [SUM below its rest, V]]: the loop's static error
+    x_curve: list          # [[VINT], [X]]: the first-stage node's static level, where the second
+                           # stage supplies VINT's load (the T network, Rg of x1, its own conductance)
     x1_0: float
     f1_curve: list         # [[VINT], [X1]]
     w_1: float
@@ -77,6 +109,15 @@ class Parameters:
     f16_curve: list        # [[X16IN], [X16]]
     w_16: float
     extra: dict = field(default_factory=dict)   # figures of the fits, for the record
+
+    POSITIVE = ("r_term", "r_1", "r_src", "g_1a", "g_1b", "c_comp", "c_sum", "c_f", "g_m1", "i_tail", "c_1",
+                "c_c", "r_z", "g_m2", "i_source", "i_sink", "c_out", "r_t", "a_0", "w_1", "w_16", "r_16")
+
+    @property
+    def g_out(self):
+        """VINT's load conductance at rest, gm2 times the static fall of X with VINT."""
+        x, y = (np.asarray(part, float) for part in self.x_curve)
+        return float(-self.g_m2 * np.interp(self.vint0, x, np.gradient(y, x)))
 
     @property
     def r_p(self):
@@ -93,18 +134,28 @@ class Parameters:
         return self.r_term / (self.r_term + self.r_1 + self.z_sum)
 
     @property
-    def k_pulse(self):
-        """The split above the decay's corner, where SUM's impedance is 1 / (CF wa)."""
-        return self.r_term / (self.r_term + self.r_1 + 1 / (self.c_f * self.w_a))
+    def gbw(self):
+        """The amplifier's gain-bandwidth, gm1 / Cc (rad/s)."""
+        return self.g_m1 / self.c_c
+
+    @property
+    def slew(self):
+        """VINT's fastest rise while the tail limits, Itail / Cc (V/s)."""
+        return self.i_tail / self.c_c
 
     def check(self):
         for name, value in asdict(self).items():
             if isinstance(value, float) and not np.isfinite(value):
                 raise ModelError(f"parameter {name} is not a number")
-        for name in ("r_term", "r_1", "r_src", "c_f", "w_a", "slew", "r_t", "a_0", "w_1", "w_16", "r_16"):
+        for name in self.POSITIVE:
+            if not isinstance(getattr(self, name), (int, float)):
+                raise ModelError(f"parameter {name} is not a number")
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} = {getattr(self, name):g} must be positive")
-        for name in ("t_curve", "e_curve", "f1_curve", "f16_curve"):
+        for name in ("g_1x",):
+            if getattr(self, name) < 0:
+                raise ModelError(f"parameter {name} = {getattr(self, name):g} must not be negative")
+        for name in ("t_curve", "e_curve", "x_curve", "f1_curve", "f16_curve"):
             try:
                 x, y = (np.asarray(part, float) for part in getattr(self, name))
             except (TypeError, ValueError):
@@ -130,28 +181,59 @@ class Parameters:
         parameters.check()
         return parameters
 
-    def front_end(self, frequency):
-        """VINT and the metered current over iN, linearised at rest: the equations above at s = j w."""
-        s = 2j * np.pi * np.asarray(frequency, float)
-        a = s / self.w_a + 1 / self.a_0                     # e = a v
-        v = (self.r_p / (self.r_p + self.r_1)) / (s * self.c_f * (1 + a) + 1 / self.r_t
-                                                   + a / (self.r_p + self.r_1))
-        i_r1 = (self.r_p - a * v) / (self.r_p + self.r_1)
-        metered = 1 - self.r_p * (1 - i_r1) / self.r_src
-        return v, metered, i_r1
+    def capacitance(self):
+        """The node equations' capacitance matrix, rows and columns M, SUM, VINT, X, W."""
+        c = np.zeros((5, 5))
+        c[M, M] = self.c_comp
+        c[S, S], c[S, V] = self.c_sum + self.c_f, -self.c_f
+        c[V, S], c[V, V] = -self.c_f, self.c_f + self.c_out
+        c[X, X], c[W, W] = self.c_1, self.c_c
+        return c
+
+    def conductance(self, r_p=None):
+        """The node equations' conductance matrix at rest (currents into each node are -G y), and
+        the column a unit iN drives; DC terms from the static curves at rest: 1 / R_T and 1 / A0."""
+        r_p = self.r_p if r_p is None else r_p
+        d = 1 / r_p + self.g_1a + self.g_1x
+        da_m, da_s, da_i = self.g_1a / d, self.g_1x / d, -1 / d
+        j = np.zeros((5, 5))
+        j[M, M], j[M, S] = self.g_1a * (da_m - 1) - self.g_1b, self.g_1a * da_s + self.g_1b
+        j[S, M], j[S, S], j[S, V] = self.g_1b + self.g_1x * da_m, -self.g_1b - self.g_1x * (1 - da_s), 1 / self.r_t
+        gz = 1 / self.r_z
+        j[V, V], j[V, X], j[V, W] = -self.g_out - gz, -self.g_m2 + gz, -gz
+        j[X, S], j[X, V], j[X, X], j[X, W] = self.g_m1, self.g_m1 / self.a_0 + gz, -gz, gz
+        j[W, V], j[W, X], j[W, W] = -gz, gz, -gz
+        drive = np.zeros(5)
+        drive[M], drive[S] = self.g_1a * da_i, self.g_1x * da_i
+        return -j, drive, (da_m, da_s, da_i)
+
+    def front_end(self, frequency, r_p=None):
+        """The node equations linearised at rest, at s = j w: each node over iN ({name: array}),
+        with IN, the core's current (into R1a and the leg) and the metered current."""
+        r_p = self.r_p if r_p is None else r_p
+        g, drive, (da_m, da_s, da_i) = self.conductance(r_p)
+        c = self.capacitance()
+        s = 2j * np.pi * np.atleast_1d(np.asarray(frequency, float))
+        y = np.linalg.solve(s[:, None, None] * c + g, np.broadcast_to(drive, (s.size, 5))[..., None])[..., 0]
+        a = da_i + da_m * y[:, M] + da_s * y[:, S]
+        core = self.g_1a * (a - y[:, M]) + self.g_1x * (a - y[:, S])
+        found = {name: y[:, index] for name, index in (("m", M), ("sum", S), ("vint", V), ("x", X))}
+        found.update(vin=a, core=core, metered=1 + a / self.r_src)
+        return found
 
 
 def curve(points, name):
     """A monotone interpolant; outside the swept range the channel is unknown, so it fails."""
     x, y = (np.asarray(part, float) for part in points)
     interpolant = PchipInterpolator(x, y, extrapolate=False)
+    slope = interpolant.derivative()
 
-    def value(at):
+    def value(at, derivative=False):
         result = interpolant(at)
         if not np.all(np.isfinite(result)):
             low, high = np.nanmin(at), np.nanmax(at)
             raise ModelError(f"{name}: asked at {low:.4g} to {high:.4g}, swept only {x[0]:.4g} to {x[-1]:.4g}")
-        return result
+        return (result, slope(at)) if derivative else result
     return value
 
 
@@ -169,6 +251,8 @@ class Channel:
         self.p = parameters
         self.i_t = curve(self.relative(parameters.t_curve), "T network")
         self.e = curve(self.relative(parameters.e_curve), "loop error")
+        x, y = self.relative(parameters.x_curve)
+        self.x_static = curve((x, y - float(np.interp(0.0, x, y))), "first stage at rest")
         self.f1 = curve(parameters.f1_curve, "x1 stage")
         self.f16 = curve(parameters.f16_curve, "x16 stage")
 
@@ -177,38 +261,101 @@ class Channel:
         x, y = (np.asarray(part, float) for part in points)
         return x - self.p.vint0, y - float(np.interp(self.p.vint0, x, y))
 
+    def second_stage(self, x):
+        """The second stage's current into VINT from rest, and its slope: a line clipped at the
+        sink and source limits."""
+        p = self.p
+        wanted = -p.g_m2 * x
+        inside = (wanted > -p.i_sink) & (wanted < p.i_source)
+        return np.clip(wanted, -p.i_sink, p.i_source), -p.g_m2 * inside
+
+    def currents(self, y, i_n, r_p):
+        """The node equations' right-hand sides (currents into each node, A) and their Jacobian."""
+        p = self.p
+        m, s, v, x, w = y
+        d = 1 / r_p + p.g_1a + p.g_1x
+        a = (-i_n + p.g_1a * m + p.g_1x * s) / d
+        i_t, di_t = self.i_t(v, derivative=True)
+        e, de = self.e(v, derivative=True)
+        vd = -s - e
+        ratio = np.tanh(p.g_m1 * vd / p.i_tail)
+        i_1, di_1 = p.i_tail * ratio, p.g_m1 * (1 - ratio ** 2)
+        i_2, di_2 = self.second_stage(x)
+        x_load, dx_load = self.x_static(v, derivative=True)
+        i_load, di_load = self.second_stage(x_load)
+        i_c = (x - v - w) / p.r_z
+        f = np.array([p.g_1a * (a - m) - p.g_1b * (m - s),
+                      p.g_1b * (m - s) + p.g_1x * (a - s) + i_t,
+                      i_2 - i_load + i_c,
+                      -i_1 - i_c,
+                      i_c])
+        gz = 1 / p.r_z
+        zero = np.zeros_like(v)
+        j = np.array([
+            [zero + p.g_1a * (p.g_1a / d - 1) - p.g_1b, zero + p.g_1a * p.g_1x / d + p.g_1b, zero, zero, zero],
+            [zero + p.g_1b + p.g_1x * p.g_1a / d, zero - p.g_1b - p.g_1x * (1 - p.g_1x / d), di_t, zero, zero],
+            [zero, zero, -di_load * dx_load - gz, di_2 + gz, zero - gz],
+            [zero, di_1, di_1 * de + gz, zero - gz, zero + gz],
+            [zero, zero, zero - gz, zero + gz, zero - gz]])
+        return f, j, a
+
+    def solve(self, drive, until_ns, r_p=None):
+        """The node equations under a current drawn from IN (drive(time_ns) -> A, one per column),
+        from rest: the time (ns) and, against it, IN and the five unknowns (V), shape (steps, 6, n)."""
+        r_p = self.p.r_p if r_p is None else r_p
+        steps = int(round(until_ns / STEP_NS))
+        h = STEP_NS * 1e-9
+        c = self.p.capacitance()
+        n = np.atleast_1d(drive(0.0)).size
+        y = np.zeros((5, n))
+        record = np.empty((steps + 1, 6, n))
+        record[0] = 0.0
+        previous = None
+        for step in range(1, steps + 1):
+            i_n = np.broadcast_to(drive(step * STEP_NS), (n,))
+            # second-order backward difference (backward Euler on the first step):
+            # C (k0 y_new - k1 y + k2 y_old) / h = f(y_new)
+            k0, k1, k2 = (1.0, 1.0, 0.0) if previous is None else (1.5, 2.0, 0.5)
+            past = k1 * y - (k2 * previous if previous is not None else 0)
+            guess = y + (y - previous) if previous is not None else y.copy()
+            for _ in range(NEWTON):
+                f, j, a = self.currents(guess, i_n, r_p)
+                residual = np.einsum("ij,jn->in", c, k0 * guess - past) / h - f
+                jacobian = k0 * c[None] / h - np.moveaxis(j, 2, 0)
+                delta = np.linalg.solve(jacobian, -residual.T[..., None])[..., 0].T
+                guess = guess + delta
+                if np.max(np.abs(delta)) < 1e-9:
+                    break
+            else:
+                raise ModelError(f"the node equations do not converge at {step * STEP_NS:.1f} ns")
+            previous, y = y, guess
+            _, _, a = self.currents(y, i_n, r_p)
+            record[step, 0], record[step, 1:] = a, y
+        return np.arange(steps + 1) * STEP_NS, record
+
     def waves(self, norton_pc, outputs=("x1", "x16"), until_ns=READ_NS):
         """Against time, for each Norton charge (pC) beside the cable: v, X1 - X10, X16 - X160 (V)
         and the metered charge (C). An output not asked for stays zero (X16 beyond its range is
         past its swept transfer)."""
         p = self.p
-        r_p, r_src = p.r_p, p.r_src
         q_n = np.atleast_1d(np.asarray(norton_pc, float)) * 1e-12
-        steps = int(round(until_ns / STEP_NS))
-        dt = STEP_NS * 1e-9
-        state = np.zeros((5, q_n.size))          # u, v, x1, x16, metered charge
-
-        def slope(time_ns, s):
-            u, v, x1, x16, _ = s
-            i_n = q_n * pulse(time_ns) * 1e9
-            i_r1 = (r_p * i_n - (u - v)) / (r_p + p.r_1)
-            v_in = -r_p * (i_n - i_r1)
-            return np.array([(i_r1 - self.i_t(v)) / p.c_f,
-                             p.slew * np.tanh(p.w_a * (u - v - self.e(v)) / p.slew),
-                             p.w_1 * (self.f1(p.vint0 + v) - p.x1_0 - x1) if "x1" in outputs else 0 * v,
-                             p.w_16 * (self.f16(p.x16in0 + p.r_16 * v) - p.x16_0 - x16) if "x16" in outputs else 0 * v,
-                             i_n + v_in / r_src])
-        record = np.empty((steps + 1, 4, q_n.size))
-        record[0] = state[1:]
-        for n in range(steps):                     # fourth-order Runge-Kutta
-            t = n * STEP_NS
-            a = slope(t, state)
-            b = slope(t + STEP_NS / 2, state + dt / 2 * a)
-            c = slope(t + STEP_NS / 2, state + dt / 2 * b)
-            d = slope(t + STEP_NS, state + dt * c)
-            state = state + dt / 6 * (a + 2 * b + 2 * c + d)
-            record[n + 1] = state[1:]
-        return np.arange(steps + 1) * STEP_NS, record
+        time, nodes = self.solve(lambda t: q_n * pulse(t) * 1e9, until_ns)
+        v = nodes[:, 1 + V]
+        h = STEP_NS * 1e-9
+        record = np.zeros((time.size, 4, q_n.size))
+        record[:, 0] = v
+        for index, (name, stage, w, rest, through) in enumerate(
+                (("x1", self.f1, p.w_1, p.x1_0, lambda v: p.vint0 + v),
+                 ("x16", self.f16, p.w_16, p.x16_0, lambda v: p.x16in0 + p.r_16 * v)), start=1):
+            if name not in outputs:
+                continue
+            target = stage(through(v)) - rest
+            lag = w * h / 2
+            for n in range(1, time.size):      # trapezoidal rule on the first-order lag
+                record[n, index] = ((1 - lag) * record[n - 1, index] + lag * (target[n] + target[n - 1])) / (1 + lag)
+        cable = q_n * pulse(time)[:, None] * 1e9 + nodes[:, 0] / p.r_src
+        record[1:, 3] = np.cumsum((cable[1:] + cable[:-1]) / 2, axis=0) * h
+        return time, record
 
     def readout(self, charges_pc, outputs=("x1", "x16")):
         """At the readout, for charges into IN as a bench meters them (pC): each output's change

@@ -12,9 +12,21 @@ vsig src vterm pwl(0 0 $pwl)
 .include $ROOT/bench/chargemeter.spice
 
 .tran 1n $stop 0 20n
+.meas tran rseln avg v(xtop.rseln)
+.meas tran range_cmp avg v(xtop.xbias.d)
+* the range latch is bistable at DC: a first operating point reads the range comparator's
+* verdict, and the run starts with the latch set to it
+.param latch_high=0
+.ic v(xtop.xbias.lq)={latch_high*vdd}
 .control
 set wr_vecnames
 set wr_singlescale
+op
+if v(xtop.xbias.d) > 0.5*v(vdd)
+  alterparam latch_high=1
+end
+reset
 run
 wrdata pulses.txt v(x1) v(x16) v(qint)
+quit
 .endc
