@@ -175,20 +175,23 @@ R1 current of the ac run together). Second, the core slews at 500 pC (40 mA
 peak, VINT rising about 0.2 V/ns); a tanh limit at the core's fastest rise
 under 40 mA drawn from IN now stands for it. See the attempts below.
 
-A plain operating point at tt sits in the other range (open)
-------------------------------------------------------------
+A plain operating point at tt sits in the other range
+-----------------------------------------------------
 
-The supply-rejection bench starts from a power-up (a transient operating
-point), and at tt its range latch RSELN comes up high (3.3 V, psrr, tt,
-extracted core). Every bench that starts from a plain operating point, and the
-model's block runs, find RSELN low at tt (3.6 nV, model bench, tt) with the
-range comparator's output high. X1 rests at 2.6158 V (gain, tt, extracted
-core) against 2.6187 V after the power-up (psrr, tt, extracted core). The
-other three corners agree. Both ranges are valid terminations, and the rows
-judged at tt (power, function_tt) stay inside their limits, but the tt column
-of those benches is the other range's. Not mended yet: the fix is the power-up
-operating point in each of those decks, or a node set on the latch; it stands
-as op_range in signoff/pending.
+At DC the RSELN latch is closed and bistable, and a plain operating point at tt
+found it low while the range comparator said high. X1 rested at 2.6158 V (gain,
+tt, extracted core) against 2.6187 V after a power-up (psrr, tt), so the tt
+column of eleven benches and of the model's block runs measured the other
+termination range. Gmin stepping drops a .nodeset, so a node set on the latch
+does not hold. Every transient bench now runs a first operating point, reads
+the comparator's verdict and starts its run with the latch held to it by an
+.ic; the ac and noise benches (noise, stability, core, the model's small-signal
+run) start from a power-up transient (optran). Each prints rseln and range_cmp,
+and bench/range_check.py fails the run where they differ or sit between the
+rails. tests/cases/latch_plain_op.sp, the gain bench without the latch step,
+fails that check at tt (tests/test_range_check.py). X1 now rests at 2.6187 V
+and the x1 gain reads 3.922 mV/pC at tt (gain, extracted core), against 3.896
+before.
 
 X16's supply rejection (stretch, open)
 --------------------------------------
@@ -203,6 +206,27 @@ and the PMOS output device 1.65 V/V; they cancel only to 0.87 V/V. 40 dB needs
 VINT to follow VDD by at most 0.5 mV/V at 1 MHz. The board reference (refb) is
 the stronger path: ripple on it reaches X16 about 12 times larger from 10 kHz
 to 1 MHz, so the reference must be quiet (datasheet, application notes).
+
+Full scale compressed by the integrator's output stage at ss_cold
+----------------------------------------------------------------
+
+The x1 gain at 500 pC fell 1.63 % below the gain at 100 pC at ss_cold (fullscale,
+extracted core), and mismatch took three of ten samples over 2 % (2.09 % at
+sample 3). A copy of the deck with ammeters in Rterm, the range leg, R1a, the
+R1 leg, R1b and Rs2 told the candidates apart. The split adds nothing: the
+kit's res_high_po has no voltage coefficient in the models used, and the range
+legs are off at ss_cold. At the 500 pC peak the output device m6 needed 6 to
+7 mA and the first stage's node X fell to about 60 mV above the pair's tail, so
+the pair lost its gain, SUM stayed low longer (0.0045 V ns/pC against 0.0030
+at 100 pC) and R1 carried 3.8 % less of the charge (0.1633 of it against
+0.1696). The T network's slower decay at large swing gave +1.6 % against that
+edge term's -3.2 %. m6 was doubled to w=2200 and the mirror load with it to
+w=920 a side, so X rests where it did and keeps 0.25 V above the tail at the
+peak: 0.49 % at ss_cold, at most 1.06 % over the ten samples (fullscale,
+extracted core), no added current. The integrator's phase margin went from
+65.9 to 59.6 degrees at ff_cold (stability). Cutting the edge term further
+(Ccomp 1.5 times, or a 20 % larger tail) overshoots into 0.4 to 0.5 % of
+expansion, so the T network's decay is the next term at full scale.
 
 Rows still open, with their attempts
 ------------------------------------
