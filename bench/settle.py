@@ -2,6 +2,8 @@
 within its band of its final value."""
 
 import argparse
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -34,11 +36,14 @@ def case(path, band):
     columns = waves.read(path)
     names = list(columns)
     if len(names) < 3:
-        raise waves.BadData(f"{path}: needs time, the supply and at least one node")
+        raise waves.BadData(f"{path.name}: needs time, the supply and at least one node")
     time, supply = columns[names[0]], columns[names[1]]
     if supply[-1] < 1.0:
-        raise waves.BadData(f"{path}: the supply ends at {supply[-1]:.3g} V")
-    start = last_rise(time, supply, 0.95 * supply[-1])
+        raise waves.BadData(f"{path.name}: the supply ends at {supply[-1]:.3g} V")
+    try:
+        start = last_rise(time, supply, 0.95 * supply[-1])
+    except waves.BadData as error:
+        raise waves.BadData(f"{path.name}: {error}") from None
     worst, where = 0.0, names[2]
     for name in names[2:]:
         try:
@@ -50,16 +55,31 @@ def case(path, band):
     return worst, where
 
 
+def label(path):
+    """The case's figure name from its file name: ramp1m.txt gives settle_ramp1m_us."""
+    stem = re.sub(r"[^0-9A-Za-z]+", "_", Path(path).stem).strip("_")
+    return f"settle_{stem}_us"
+
+
 def run():
     parser = argparse.ArgumentParser()
     parser.add_argument("files", nargs="+")
     parser.add_argument("--band", type=float, default=3e-3, help="volts either side of the final value")
     args = parser.parse_args()
-    place, results = waves.folder(), []
+    place, results, failed = waves.folder(), [], []
+    # each case is read on its own, so that one without a value does not hide the others
     for name in args.files:
-        late, where = case(place / name, args.band)
+        try:
+            late, where = case(place / name, args.band)
+        except waves.BadData as error:
+            print(f"error: {error}")
+            failed.append(name)
+            continue
         results.append(late)
         print(f"note: {name}: last node settled {late * 1e6:.3g} us after 95 % supply ({where})")
+        waves.figure(label(name), late * 1e6)
+    if failed:
+        raise waves.BadData(f"no start-up time: {', '.join(failed)} gave no value")
     waves.figure("settle_us", max(results) * 1e6)
 
 

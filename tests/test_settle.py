@@ -56,3 +56,41 @@ def test_supply_that_never_rises_fails(run_post, wrdata, tmp_path):
 def test_missing_file_fails(run_post, tmp_path):
     code, figures, output = run_post("settle.py", tmp_path, "a.txt")
     assert code != 0 and "no such file" in output
+
+
+def test_each_case_prints_its_own_figure(run_post, wrdata, tmp_path):
+    wrdata(tmp_path / "ramp10u.txt", ["time", "v(vdd)", "v(a)"], [TIME, supply(), node(1.0, 20e-6)])
+    wrdata(tmp_path / "ramp1m.txt", ["time", "v(vdd)", "v(a)"], [TIME, supply(), node(1.0, 50e-6)])
+    fast = 20e-6 + 2e-6 * np.log(1 / 0.003) - 9.5e-6
+    slow = 50e-6 + 2e-6 * np.log(1 / 0.003) - 9.5e-6
+    for order in (("ramp10u.txt", "ramp1m.txt"), ("ramp1m.txt", "ramp10u.txt")):
+        code, figures, _ = run_post("settle.py", tmp_path, *order)
+        assert code == 0
+        assert figures["settle_ramp10u_us"] == pytest.approx(fast * 1e6, abs=0.05)
+        assert figures["settle_ramp1m_us"] == pytest.approx(slow * 1e6, abs=0.05)
+        assert figures["settle_us"] == pytest.approx(slow * 1e6, abs=0.05)
+
+
+def test_a_case_without_a_value_does_not_hide_the_others(run_post, wrdata, tmp_path):
+    wrdata(tmp_path / "ramp1m.txt", ["time", "v(vdd)", "v(a)"], [TIME, supply(), TIME * 1e3])
+    wrdata(tmp_path / "dip.txt", ["time", "v(vdd)", "v(a)"], [TIME, supply(), node(1.0, 30e-6)])
+    expected = 30e-6 + 2e-6 * np.log(1 / 0.003) - 9.5e-6
+    for order in (("ramp1m.txt", "dip.txt"), ("dip.txt", "ramp1m.txt")):
+        code, figures, output = run_post("settle.py", tmp_path, *order)
+        assert code != 0
+        assert "settle_us" not in figures and "settle_ramp1m_us" not in figures
+        assert figures["settle_dip_us"] == pytest.approx(expected * 1e6, abs=0.05)
+        assert "ramp1m.txt, v(a): still moving" in output and "gave no value" in output
+
+
+def test_a_missing_case_among_good_ones_fails(run_post, wrdata, tmp_path):
+    wrdata(tmp_path / "ramp10u.txt", ["time", "v(vdd)", "v(a)"], [TIME, supply(), node(1.0, 20e-6)])
+    code, figures, output = run_post("settle.py", tmp_path, "ramp10u.txt", "dip.txt")
+    assert code != 0 and "settle_us" not in figures and "settle_ramp10u_us" in figures
+    assert "no such file" in output
+
+
+def test_a_garbled_case_fails(run_post, tmp_path):
+    (tmp_path / "dip.txt").write_text(" time v(vdd) v(a)\n 0 0 x\n 1 1 1\n 2 2 2\n")
+    code, figures, output = run_post("settle.py", tmp_path, "dip.txt")
+    assert code != 0 and not figures and "not a number" in output
