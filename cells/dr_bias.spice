@@ -183,11 +183,12 @@ XS1 DS P TS TS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 XS2 OS VX TS TS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XS3 DS DS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS4 OS DS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS5 VGSH OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS5 VGSH OS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; the load's density, so no offset as pb moves
 XS6 VGSH PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=1.74 as=1.74 pd=11.48 ps=11.48 ; 8 uA
 XSZ OS SZ1 VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XSC SZ1 VGSH sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XSR DSR VGSHS P VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16 ; ish reference
+XSR SRC VGSHS P VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9 ; ish reference
+XSRK DSR VCN SRC VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XRP0 P RP_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; rp, one unit as 2 x 2
 XRP1 RP_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRP2 P RP_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
@@ -202,42 +203,58 @@ XSF VGSHS GSF VSS sky130_fd_pr__res_high_po w=0.35 l=105
 XSFC0 GSF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XSFC1 GSF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XSFC2 GSF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XSO1 ISH1 GSF SO1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16 ; ish sinks, one a channel
+* sink cascodes: the channel's mirror moves each sink's drain with the supply
+* vcn sits one cascode vgs above 0.9 V, about 0.5 V over the sinks' sources; 4 uA from iref
+XCN ACN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCNC VCN VBC ACN ACN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCND VCN VCN CNR VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; the cascodes' density
+XCNR CNR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=240
+XCNF0 VCN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCNF1 VCN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XSO1 SK1 GSF SO1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9 ; ish sinks, one a channel
+XSK1 ISH1 VCN SK1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XSO1R0 SO1 SO1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO1R1 SO1_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO1R2 SO1 SO1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO1R3 SO1_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XSO2 ISH2 GSF SO2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO2 SK2 GSF SO2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XSK2 ISH2 VCN SK2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XSO2R0 SO2 SO2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO2R1 SO2_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO2R2 SO2 SO2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO2R3 SO2_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XSO3 ISH3 GSF SO3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO3 SK3 GSF SO3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XSK3 ISH3 VCN SK3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XSO3R0 SO3 SO3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO3R1 SO3_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO3R2 SO3 SO3_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO3R3 SO3_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XSO4 ISH4 GSF SO4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO4 SK4 GSF SO4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XSK4 ISH4 VCN SK4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XSO4R0 SO4 SO4_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO4R1 SO4_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO4R2 SO4 SO4_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO4R3 SO4_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XSO5 ISH5 GSF SO5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO5 SK5 GSF SO5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XSK5 ISH5 VCN SK5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XSO5R0 SO5 SO5_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO5R1 SO5_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO5R2 SO5 SO5_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO5R3 SO5_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XSO6 ISH6 GSF SO6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO6 SK6 GSF SO6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XSK6 ISH6 VCN SK6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XSO6R0 SO6 SO6_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO6R1 SO6_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO6R2 SO6 SO6_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO6R3 SO6_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XSO7 ISH7 GSF SO7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO7 SK7 GSF SO7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XSK7 ISH7 VCN SK7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XSO7R0 SO7 SO7_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO7R1 SO7_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO7R2 SO7 SO7_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO7R3 SO7_2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-XSO8 ISH8 GSF SO8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=4 ad=8.7 as=8.7 pd=63.16 ps=63.16
+XSO8 SK8 GSF SO8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=8 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XSK8 ISH8 VCN SK8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 XSO8R0 SO8 SO8_1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO8R1 SO8_1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XSO8R2 SO8 SO8_2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
@@ -339,7 +356,7 @@ XVI VOK VOKB VDD VSS dr_bias_inv
 * bias and replica in range
 XK1 IK VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; iref/5
 XK2 IK NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; trips at half the nominal iref
-XK3 RK VGFB VREFB VREFB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK3 RK VGFB VREFB VREFB sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; mfb's size: in range wherever the replica conducts
 XK4 RK NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKA VOK IK RK ARMB VDD VSS dr_bias_nand3
 XKB ARMB ARM VDD VSS dr_bias_inv
@@ -371,6 +388,7 @@ cw_vbp VBP VSS 50f ; wire estimate
 cw_nr NR VSS 30f ; wire estimate
 cw_sumr SUMR VSS 30f ; wire estimate
 cw_p P VSS 50f ; wire estimate
+cw_vcn VCN VSS 200f ; wire estimate
 cw_vgr VGR VSS 30f ; wire estimate
 .ends dr_bias
 
