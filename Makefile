@@ -50,7 +50,7 @@ schematic:
 
 # every bench once at the crossings of the specification's ranges, outside CI (doc/crossings.rst)
 CROSSINGS := ff_hot_3v0,ss_cold_3v6,tt_cold_rchigh,ff_cold_rchigh
-BENCHES := gain ratio decay zin noise power fullscale chain stability startup pulsewidth pileup recovery twochannel eight psrr model
+BENCHES := gain ratio decay zin noise power fullscale chain stability startup pulsewidth pileup recovery twochannel eight psrr supply model
 crossings: $(CORE_NETLIST)
 	mkdir -p build
 	signoff sim signoff/crossings/dualrange.toml $(BENCHES) --corner $(CROSSINGS) --out build/crossings | tee build/crossings.log

@@ -299,3 +299,91 @@ one short mismatch run of the bias comparator.
        release step of X16IN's hold switch (a half-size dummy) and at VINT's
        dependence on VDD as the remaining causes.
      - startup bench; signoff/pending
+
+Review of the drawn core and the model
+--------------------------------------
+
+The third landing (drawn core, model) was reviewed with its closing record, the
+pending list, the cells of the core, the bias and the output stages, and a
+clean-clone run of the whole check. Each finding, what was done, and the run
+that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 33 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Benches measured the termination range that power-up does not set: at DC
+       the RSELN latch is bistable and a plain operating point at tt found it
+       low with the comparator high (X1 rest 2.6158 V against 2.6187 V after a
+       power-up).
+     - every tt figure of eleven benches
+     - Transient benches set the latch from the comparator's verdict with an
+       .ic after a first operating point; ac and noise benches start from a
+       power-up. Each prints rseln and range_cmp.
+     - bench/range_check.py on every such bench and the model's block runs;
+       tests/test_range_check.py with tests/cases/latch_plain_op.sp, which
+       fails the check
+   * - M2
+     - VINT's rest follows VDD: on the 1 ms ramp X16 falls 195 mV after REL.
+     - blocks startup
+     - ISH sinks and their reference cascoded; the Rp loop's output stage
+       balanced; X16IN's hold switch and the VB16F switch take back their
+       charge with dummies (release step 3.3 to 0.55 mV at ss_cold). Not
+       closed: the integrator amplifier's offset against VDD and the core's
+       ISH mirror leave 22.6 to 37.6 mV/V.
+     - dvint_dvdd row (supply bench, every corner); startup row with each
+       case read on its own (bench/settle.py, tests/test_settle.py); both in
+       signoff/pending
+   * - M3
+     - Full scale with mismatch 2.09 % at ss_cold sample 3; the nominal x1
+       compression at 500 pC was 1.63 %.
+     - blocks function_mismatch
+     - The charge lost at the edge came from the output device's gate falling
+       onto the pair's tail at the peak; m6 and the mirror load doubled, no
+       added current: 0.49 % nominal, at most 1.06 % over ten samples.
+     - fullscale bench, four corners and ten samples at ss_cold;
+       signoff/intcore.toml on the redrawn core
+   * - M4
+     - The model compressed three times as much as the transistors (-3.3
+       against -1.1 % at ss_hot); inl_x1 1.99 %.
+     - blocks inl_x1
+     - Two-stage amplifier macromodel with its tail, source and sink limits,
+       each read from block runs of the core. inl_x1 met at every corner; the
+       compression error is met but at ss_cold on the redrawn core.
+     - model bench (inl_x1, model_compression, model_agreement); the fault
+       x1_tap_low_model; tests/test_model.py
+   * - M5
+     - At ff, 3.0 V, 85 C, R/C high, sample 2 lost X16's gain (ratio 1.69).
+     - risks gain_ratio_mismatch, function_mismatch
+     - The x16 bias element did not conduct there (9 to 14 nS in every
+       sample): the replica's range check (XK3, w=2) held ARM low, so REL
+       never rose. XK3 now has Mfb's size; ratio 15.972 to 16.042.
+     - two rows of signoff/crossings/dualrange.toml at that crossing
+   * - M6
+     - One VTERM node for every channel: 4.6 to 8.1 mV with two channels, 110
+       to 185 mV with seven busy.
+     - blocks the crosstalk rows
+     - A VTERM pin a channel, 1 ohm from the plane with 10 uF at the pin and
+       the cable returned there, modelled in both benches and stated in the
+       datasheet: two channels 0.39 to 1.72 mV. Eight channels stay open
+       through the on-chip VDD and VSS rail.
+     - twochannel rows; eight_crosstalk in signoff/pending
+   * - M7
+     - A row's text named the extracted core beside the schematic run's
+       figure.
+     - records
+     - The characteristics table drops the netlist a row's text names and
+       gives the run's own in its netlist column.
+     - tests/test_results.py
+   * - M8
+     - X16 rejects the supply by about 0 dB at 1 MHz.
+     - the product's weak point, a stretch row
+     - Later work, together with M2: an integrator second stage referred away
+       from VDD. The datasheet publishes the curve.
+     - psrr_x16_1mhz stretch row
