@@ -68,8 +68,8 @@ and X16 was released while VB16 still rose (startup, schematic, tt: 55.9 us, X16
 0.44 V low). A board reference fed from VDD follows it only up to 2.35 V; the
 benches now model it so, and the channel settles in 34 us.
 
-Crosstalk through the shared bias lines and the board reference (open)
-----------------------------------------------------------------------
+Crosstalk through the shared bias lines and the board reference
+---------------------------------------------------------------
 With two channels on one dr_bias, 500 pC in one channel moved the quiet
 channel's X16 by 75 to 406 mV at first (twochannel, schematic, all corners).
 Mfb's signal current on the shared VREF pin came back at VINT times 150 and was
@@ -86,8 +86,21 @@ each channel, into a diode and 43 pF in the channel's own core: 6.8 to 8.4 mV
 board reference: the busy channel's termination current returns into VTERM,
 whose single 10 uF node moves against VREF for every channel; with the busy
 channel's VTERM taken from its own source the quiet X16 moves 0.77 mV (tt,
-schematic). The row stays in signoff/pending; the board's VTERM decoupling is
-an application matter that the datasheet must state.
+schematic). Each channel then got its own VTERM pin on the testbenches' board.
+Decoupled at the pin alone, with 10 mohm to the plane, it changed little
+(5.0 mV, twochannel, tt, extracted core): the integrator's share of the charge
+comes back through the supplies and the pin's return, and the plane, fed from
+the reference's 0.1 ohm, moved 5 uV for about 1.5 us, 7.4 mV ns at the quiet
+channel's VTERM. With 1 ohm from the plane and 10 uF at the pin, the pin holds
+that share and the quiet X16 moves 0.39 to 1.72 mV (twochannel, extracted
+core); the rest comes through VREFB (with VREFB held ideal for the quiet
+channel, 1.87 to 1.13 mV at ss_cold). With eight channels the same board
+leaves 110 to 185 mV: seven busy channels bounce the far channel's VDD and VSS
+rail by about 10 mV in the first 10 ns, and X16 follows through the
+integrator's supply rejection (127 mV at 20 ns, tt). With the rails at 1 mohm
+in a copy of the bench the quiet X16 moves 5.5 mV. eight_crosstalk stays in
+signoff/pending; its fix is the integrator's supply rejection (X16's supply
+rejection, below) or supply pads for each channel.
 
 Decay with a second time constant: the feedback MOS on the VREF pin
 --------------------------------------------------------------------
@@ -228,38 +241,66 @@ extracted core), no added current. The integrator's phase margin went from
 (Ccomp 1.5 times, or a 20 % larger tail) overshoots into 0.4 to 0.5 % of
 expansion, so the T network's decay is the next term at full scale.
 
+Model: two stages with their limits, fitted to block runs
+---------------------------------------------------------
+
+The one-pole amplifier with a tanh slew compressed -3.3 % at 500 pC at ss_hot
+where the transistors compress -1.1 % (model bench, extracted core). The model
+now carries the input network, SUM's node and a two-stage amplifier: the pair's
+tail into X, the Miller capacitor with its zero, and a clipped second stage
+into VINT's load. A first fit to the ac run alone drifted to gm1 and Cc both
+near zero, because without a known current only their ratios show; a second
+ac run with a probe current into X fixed the scale. A square-law second stage
+gave -4.51 %: the currents worked out from the steps follow a clipped line.
+With X16IN held by a source during the block run's steps, Cc16's 20 pF sat on
+VINT and the tail was fitted 30 % low; the sweep now runs on a copy of the x16
+stage, and VINT's own capacitance comes from the rising step. On the first
+drawn core this met every row (model_compression 0.16 to 0.38 pp, inl_x1 0.18
+to 0.72 %, model bench). After the output device was doubled, the transistors'
+x1 compression at ss_cold fell to -0.49 % while the model's stayed at -1.07 %:
+0.58 pp, open at that corner alone.
+
+Supply rejection at DC: what the cascoded sinks left
+----------------------------------------------------
+
+The ISH sinks and their reference in dr_bias were cascoded, and the Rp loop's
+output stage was sized to its load's density, so ISH moves 0.008 %/V with VDD
+(0.15 %/V before). VINT's rest still follows VDD by 22.6 to 37.6 mV/V at the
+low end of the supply (supply bench, extracted core). Each part's supply swept
+on its own in a scratch copy (schematic, tt): the integrator amplifier gives
+-25.6 mV/V at 3.0 V and -5.9 mV/V at 3.3 V (its offset against VDD, 0.19 mV/V
+at 3.0 V, times its DC noise gain of about 150), the core's ISH mirror -1.1
+mV/V, the replica about -0.3 mV/V, VREFB, VBN, the termination and the output
+stages about nothing. In scratch copies of dr_intamp, m6 at l=4 halves the
+amplifier's share, and cascodes on m6 and on the pair bring it to 2.5 mV/V at
+3.0 V. Those are changes of the drawn core, not made yet.
+
+Release of X16IN's hold switch
+------------------------------
+
+When REL rose, the hold switch's channel charge stepped X16 by 3.3 mV at
+ss_cold (startup, 10 us ramp), past its settle band. Dummy switches on X16IN
+and VB16F, driven one gate delay after the hold switches open, take the charge
+back: X16 now stays within 0.55 mV of its final value after REL.
+
+The crossing at ff, 3.0 V, 85 C, R/C high
+-----------------------------------------
+
+In mismatch sample 1 of that crossing X16 lost its gain (ratio 1.67). The x16
+bias element was first suspected, but its conductance was 9 to 14 nS in every
+sample. VGFB sat at 1.383 V there, so the replica's range check XK3 (w=2 l=2)
+read 0.13 V and held ARM low, REL never rose, and X16IN stayed held. XK3 now
+has Mfb's size (w=12 l=2): ratio 15.972 to 16.042 and compression 0.40 to
+0.72 % over ten samples (ratio and fullscale at that crossing, extracted core,
+before the integrator's output device was doubled).
+
 Rows still open, with their attempts
 ------------------------------------
-inl_x1 and model_compression (x1 INL at most 0.8 % from the model; the model's
-compression within 0.5 percentage points of the transistors'):
-
-1. Split at DC, one-pole loop, no slew: the model's x1 compression at 500 pC
-   +1.2 % against -0.10 % in the transistor run (model bench, tt).
-2. Split with SUM's impedance from the ac fit, and a tanh slew limit at the
-   core's fastest rise under 40 mA drawn from IN: -1.03 against -0.10 % at tt,
-   -3.3 against -1.1 % at ss_hot, -0.63 against -0.24 % at ff_cold; inl_x1
-   0.59 % at tt, 1.99 % at ss_hot, 1.27 % at ss_cold, 0.42 % at ff_cold
-   (model bench, extracted core). This is the model now: it errs on the
-   pessimistic side.
-3. Slew rate fitted so that the equations meet the core's own rise 16 ns into
-   the 40 mA drawn from IN: 0.025 to 0.072 V/ns and a compression of -20 to
-   -42 %. The core first dips with SUM through CF and takes some 10 ns to
-   reach its slew, which one pole with a tanh cannot follow; this fit was not
-   kept, nor a lag on the error before the tanh fitted to the same run (50 mV
-   rms from the core's rise). What is left to try is the amplifier as a transconductance into VINT
-   with its load and Miller capacitor (two states), fitted to the same block
-   run.
-
-function_mismatch (full scale with ten samples at ss_cold, at most 2 %):
-
-1. First landing: 3.47 %, 3 of 10 samples over 2 % (fullscale, schematic).
-   Offsets rested X1 up to 2.95 V and X16 up to 0.69 V.
-2. Integrator offset cut to 0.26 mV sigma and the x16 rest's offset gain from
-   78 to 19: 1.97 % worst, all samples met (fullscale, schematic).
-3. Integrator sink trimmed for power with m6 kept wide: 1.55 % on the
-   schematic core, 2.09 % at sample 3 on the extracted core, where the x1
-   compression at 500 pC is 1.63 % already without mismatch (fullscale,
-   ss_cold).
+model_compression (the model's compression within 0.5 percentage points of
+the transistors'): attempts 1 to 3 in earlier landings (a linear amplifier, a
+tanh slew, a slew fitted to the core's rise), 4 to 7 in the two-stage note
+above; met at every corner on the first drawn core, open at ss_cold (0.58 pp)
+on the present one.
 
 startup (at most 50 us after 95 % of the supply):
 
@@ -270,11 +311,17 @@ startup (at most 50 us after 95 % of the supply):
    1 ms ramp unsettled at the end of the run (startup, schematic and
    extracted).
 3. REL held while VDD still rises: reviewed and rejected before it was built
-   (doc/design_review.rst, C2). The remaining causes are the ISH sink's
-   output resistance in dr_bias (0.14 % of ISH over 3.0 to 3.3 V, 2.8 mV at
-   VINT) and the release step of X16IN's hold switch.
+   (doc/design_review.rst, C2).
+4. ISH sinks cascoded and the hold switch's release compensated (notes above):
+   the 10 us ramp settles in 14.8 to 22.0 us and the dip in 10.8 to 14.2 us,
+   and the 1 ms ramp still gives no value at any corner, X16 falling about
+   190 mV after REL at tt (startup, extracted core). The next step is the
+   integrator amplifier's supply rejection at DC (dvint_dvdd).
 
-two_channel_crosstalk and eight_crosstalk (at most 2 mV): the attempts are in
-the crosstalk note above (Mfb to VREFB, VREFB and VBN decoupled, VREFB
-stiffer with a VB16 buffer in each channel, VBN sent as a current); the path
-left is the shared board VTERM.
+dvint_dvdd (VINT's rest within 1 mV/V of the supply): 22.6 to 37.6 mV/V after
+the cascoded sinks, one attempt; the causes and the next step are in the note
+above.
+
+eight_crosstalk (at most 2 mV): the attempts are in the crosstalk note above
+(Mfb to VREFB, VREFB and VBN decoupled, VBN sent as a current, a VTERM pin a
+channel); the path left is the on-chip supply rail.
