@@ -258,7 +258,15 @@ stage, and VINT's own capacitance comes from the rising step. On the first
 drawn core this met every row (model_compression 0.16 to 0.38 pp, inl_x1 0.18
 to 0.72 %, model bench). After the output device was doubled, the transistors'
 x1 compression at ss_cold fell to -0.49 % while the model's stayed at -1.07 %:
-0.58 pp, open at that corner alone.
+0.58 pp, open at that corner alone. The model's second stage is a line of its rest gm2, so to reach the
+6 to 7 mA of the 500 pC peak it moves X 25 % further than the PMOS output
+device does (-0.435 against -0.349 V, ss_cold, against a transistor run that
+saves X); with C1 at 12.6 pF, charging X takes nearly all of the pair's 1.05 mA
+tail, and the model's pair compresses. The rest of the gap builds after 40 ns:
+the model's VINT decays about 1.5 % less than the transistors' by 300 ns. A
+square law tied to the fitted sink limit and fitted to the large steps alone
+was circular (CL 56 pF, -1.78 %) and was dropped. The next step is to measure
+the second stage's own law with a DC sweep that loads VINT in block run 2.
 
 Supply rejection at DC: what the cascoded sinks left
 ----------------------------------------------------
