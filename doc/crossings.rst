@@ -123,3 +123,15 @@ its replica differ so much in that sample, fast and hot, that the element
 conducts and X16IN loses the signal. It is listed in signoff/pending
 (crossings); the element's matching (its area against the replica's) is the
 thing to mend.
+
+That diagnosis did not hold. The x16 bias element's conductance at that
+crossing is 9 to 14 nS in every sample; in the failing sample VGFB sat at
+1.383 V, the replica's range check (XK3, w = 2, l = 2) read 0.13 V and held ARM
+low, so REL never rose and X16IN stayed held. XK3 now has Mfb's size
+(w = 12, l = 2). With ten mismatch samples at ff_hot_3v0 the ratio reads
+15.972 to 16.042 and the full-scale compression 0.40 to 0.72 % (ratio and
+fullscale testbenches, extracted core, on the core before its output device
+was doubled), and that crossing is kept as two rows of
+signoff/crossings/dualrange.toml (crossing_ratio_mismatch,
+crossing_fullscale_mismatch). The whole of ``make crossings`` was not run
+again on the present design; the table above is the earlier run's.
