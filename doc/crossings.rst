@@ -129,9 +129,8 @@ crossing is 9 to 14 nS in every sample; in the failing sample VGFB sat at
 1.383 V, the replica's range check (XK3, w = 2, l = 2) read 0.13 V and held ARM
 low, so REL never rose and X16IN stayed held. XK3 now has Mfb's size
 (w = 12, l = 2). With ten mismatch samples at ff_hot_3v0 the ratio reads
-15.972 to 16.042 and the full-scale compression 0.40 to 0.72 % (ratio and
-fullscale testbenches, extracted core, on the core before its output device
-was doubled), and that crossing is kept as two rows of
+15.969 to 16.050 and the full-scale compression 0.08 to 0.26 % (ratio and
+fullscale testbenches, extracted core, present design), and that crossing is kept as two rows of
 signoff/crossings/dualrange.toml (crossing_ratio_mismatch,
 crossing_fullscale_mismatch). The whole of ``make crossings`` was not run
 again on the present design; the table above is the earlier run's.

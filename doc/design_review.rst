@@ -363,7 +363,7 @@ that covers it:
      - risks gain_ratio_mismatch, function_mismatch
      - The x16 bias element did not conduct there (9 to 14 nS in every
        sample): the replica's range check (XK3, w=2) held ARM low, so REL
-       never rose. XK3 now has Mfb's size; ratio 15.972 to 16.042.
+       never rose. XK3 now has Mfb's size; ratio 15.969 to 16.050.
      - two rows of signoff/crossings/dualrange.toml at that crossing
    * - M6
      - One VTERM node for every channel: 4.6 to 8.1 mV with two channels, 110

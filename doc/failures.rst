@@ -298,9 +298,9 @@ In mismatch sample 1 of that crossing X16 lost its gain (ratio 1.67). The x16
 bias element was first suspected, but its conductance was 9 to 14 nS in every
 sample. VGFB sat at 1.383 V there, so the replica's range check XK3 (w=2 l=2)
 read 0.13 V and held ARM low, REL never rose, and X16IN stayed held. XK3 now
-has Mfb's size (w=12 l=2): ratio 15.972 to 16.042 and compression 0.40 to
-0.72 % over ten samples (ratio and fullscale at that crossing, extracted core,
-before the integrator's output device was doubled).
+has Mfb's size (w=12 l=2): ratio 15.969 to 16.050 and compression 0.08 to
+0.26 % over ten samples (ratio and fullscale at that crossing, extracted
+core).
 
 Rows still open, with their attempts
 ------------------------------------
