@@ -336,7 +336,7 @@ that covers it:
        balanced; X16IN's hold switch and the VB16F switch take back their
        charge with dummies (release step 3.3 to 0.55 mV at ss_cold). Not
        closed: the integrator amplifier's offset against VDD and the core's
-       ISH mirror leave 22.6 to 37.6 mV/V.
+       ISH mirror leave 9.9 to 11.6 mV/V.
      - dvint_dvdd row (supply bench, every corner); startup row with each
        case read on its own (bench/settle.py, tests/test_settle.py); both in
        signoff/pending
@@ -354,8 +354,9 @@ that covers it:
        against -1.1 % at ss_hot); inl_x1 1.99 %.
      - blocks inl_x1
      - Two-stage amplifier macromodel with its tail, source and sink limits,
-       each read from block runs of the core. inl_x1 met at every corner; the
-       compression error is met but at ss_cold on the redrawn core.
+       each read from block runs of the core. inl_x1 0.11 to 0.50 %, the
+       compression error 0.20 to 0.49 pp (0.49 at ss_cold, the least
+       margin).
      - model bench (inl_x1, model_compression, model_agreement); the fault
        x1_tap_low_model; tests/test_model.py
    * - M5
@@ -371,7 +372,7 @@ that covers it:
      - blocks the crosstalk rows
      - A VTERM pin a channel, 1 ohm from the plane with 10 uF at the pin and
        the cable returned there, modelled in both benches and stated in the
-       datasheet: two channels 0.39 to 1.72 mV. Eight channels stay open
+       datasheet: two channels 0.39 to 1.72 mV; eight channels 104 to 184 mV. Eight channels stay open
        through the on-chip VDD and VSS rail.
      - twochannel rows; eight_crosstalk in signoff/pending
    * - M7

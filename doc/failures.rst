@@ -95,7 +95,7 @@ channel's VTERM. With 1 ohm from the plane and 10 uF at the pin, the pin holds
 that share and the quiet X16 moves 0.39 to 1.72 mV (twochannel, extracted
 core); the rest comes through VREFB (with VREFB held ideal for the quiet
 channel, 1.87 to 1.13 mV at ss_cold). With eight channels the same board
-leaves 110 to 185 mV: seven busy channels bounce the far channel's VDD and VSS
+leaves 104 to 184 mV (signoff run): seven busy channels bounce the far channel's VDD and VSS
 rail by about 10 mV in the first 10 ns, and X16 follows through the
 integrator's supply rejection (127 mV at 20 ns, tt). With the rails at 1 mohm
 in a copy of the bench the quiet X16 moves 5.5 mV. eight_crosstalk stays in
@@ -258,7 +258,8 @@ stage, and VINT's own capacitance comes from the rising step. On the first
 drawn core this met every row (model_compression 0.16 to 0.38 pp, inl_x1 0.18
 to 0.72 %, model bench). After the output device was doubled, the transistors'
 x1 compression at ss_cold fell to -0.49 % while the model's stayed at -1.07 %:
-0.58 pp, open at that corner alone. The model's second stage is a line of its rest gm2, so to reach the
+0.58 pp (model bench, before the cascoded ISH sinks); with the sinks cascoded
+it reads 0.49 pp there (signoff run), met with the least margin of any corner. The model's second stage is a line of its rest gm2, so to reach the
 6 to 7 mA of the 500 pC peak it moves X 25 % further than the PMOS output
 device does (-0.435 against -0.349 V, ss_cold, against a transistor run that
 saves X); with C1 at 12.6 pF, charging X takes nearly all of the pair's 1.05 mA
@@ -273,8 +274,10 @@ Supply rejection at DC: what the cascoded sinks left
 
 The ISH sinks and their reference in dr_bias were cascoded, and the Rp loop's
 output stage was sized to its load's density, so ISH moves 0.008 %/V with VDD
-(0.15 %/V before). VINT's rest still follows VDD by 22.6 to 37.6 mV/V at the
-low end of the supply (supply bench, extracted core). Each part's supply swept
+(0.15 %/V before). VINT's rest still follows VDD by 9.9 to 11.6 mV/V at the
+steepest 0.1 V of the supply sweep (supply bench, extracted core, signoff run;
+22.6 to 37.6 mV/V in an earlier run before the integrator's output device was
+doubled). Each part's supply swept
 on its own in a scratch copy (schematic, tt): the integrator amplifier gives
 -25.6 mV/V at 3.0 V and -5.9 mV/V at 3.3 V (its offset against VDD, 0.19 mV/V
 at 3.0 V, times its DC noise gain of about 150), the core's ISH mirror -1.1
@@ -304,12 +307,6 @@ core).
 
 Rows still open, with their attempts
 ------------------------------------
-model_compression (the model's compression within 0.5 percentage points of
-the transistors'): attempts 1 to 3 in earlier landings (a linear amplifier, a
-tanh slew, a slew fitted to the core's rise), 4 to 7 in the two-stage note
-above; met at every corner on the first drawn core, open at ss_cold (0.58 pp)
-on the present one.
-
 startup (at most 50 us after 95 % of the supply):
 
 1. Board reference modelled as fed from VDD, regulating above 2.35 V: 49.2 to
@@ -321,12 +318,12 @@ startup (at most 50 us after 95 % of the supply):
 3. REL held while VDD still rises: reviewed and rejected before it was built
    (doc/design_review.rst, C2).
 4. ISH sinks cascoded and the hold switch's release compensated (notes above):
-   the 10 us ramp settles in 14.8 to 22.0 us and the dip in 10.8 to 14.2 us,
+   the 10 us ramp settles in 14.9 to 22.2 us and the dip in 10.8 to 14.4 us,
    and the 1 ms ramp still gives no value at any corner, X16 falling about
    190 mV after REL at tt (startup, extracted core). The next step is the
    integrator amplifier's supply rejection at DC (dvint_dvdd).
 
-dvint_dvdd (VINT's rest within 1 mV/V of the supply): 22.6 to 37.6 mV/V after
+dvint_dvdd (VINT's rest within 1 mV/V of the supply): 9.9 to 11.6 mV/V after
 the cascoded sinks, one attempt; the causes and the next step are in the note
 above.
 

@@ -76,44 +76,52 @@ a channel (bench/vterm_pin.spice, the datasheet's application notes).
 
 | Row | Limit | Schematic, worst | Where | Extracted, tt | Extracted, worst | Where | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| x1_gain | 3.4 to 4.6 mV/pC | 4.524 | ff_cold (4 runs) | 3.896 | 3.53 | ss_hot (4 runs) | gain | met |
+| x1_gain | 3.4 to 4.6 mV/pC | 4.521 | ff_cold (4 runs) | 3.919 | 3.536 | ss_hot (4 runs) | gain | met |
 | gain_ratio | 15.84 to 16.16  | 15.97 | ss_hot (4 runs) | 15.98 | 15.97 | ss_hot (4 runs) | ratio | met |
-| gain_ratio_mismatch | 15.84 to 16.16  | 15.96 | tt sample 10 (10 runs) |  | 15.95 | tt sample 2 (10 runs) | ratio | met |
-| inl_x1 | at most 0.8 % | 1.674 | ss_hot (4 runs) | 0.5861 | 1.99 | ss_hot (4 runs) | model | met at tt, open at ss_hot |
-| inl_x16 | at most 0.8 % | 0.1192 | ss_hot (4 runs) | 0.09241 | 0.1187 | ss_hot (4 runs) | model | met |
-| noise_x16 | at most 2.5 mV | 1.99 | ss_hot |  | 1.944 | ss_hot | noise | met |
-| decay_fit | at most 0.1 % | 0.08563 | ss_cold (4 runs) | 0.06805 | 0.07625 | ss_cold (4 runs) | decay | met |
-| zin_min | at least 42 ohm | 44.98 | ss_cold (4 runs) | 53.7 | 44.95 | ss_cold (4 runs) | zin | met |
-| zin_max | at most 58 ohm | 54.93 | tt (4 runs) | 54.97 | 54.97 | tt (4 runs) | zin | met |
-| power | at most 15 mW | 14.47 | tt | 14.47 | 14.47 | tt | power | met |
-| noise_x16_stretch | at most 1.6 mV | 1.99 | ss_hot |  | 1.944 | ss_hot | noise | missed (stretch) |
-| pulse_width_stretch | at most 5 % | 0.6149 | ss_cold (4 runs) | 0.4975 | 0.6403 | ss_cold (4 runs) | pulsewidth | met (stretch) |
-| model_agreement | at most 2 % | 1.165 | ss_hot (4 runs) | 0.8968 | 1.181 | ss_hot (4 runs) | model | met |
-| decay_tau | 1.5 to 2.5 us | 1.744 | ss_cold (4 runs) | 2.112 | 2.322 | ss_hot (4 runs) | decay | met |
-| function_tt | 1.07 to 1.49 V | 1.242 | tt | 1.194 | 1.194 | tt | chain | met |
-| function_corners | at most 2 % | 1.231 | ss_cold (4 runs) | 0.2857 | 1.632 | ss_cold (4 runs) | fullscale | met |
-| function_mismatch | at most 2 % | 1.64 | ss_cold sample 9 (10 runs) |  | 2.094 | ss_cold sample 3 (10 runs) | fullscale | open |
-| pm_integrator | at least 45 deg | 68.56 | ff_cold (4 runs) | 72.71 | 65.91 | ff_cold (4 runs) | stability | met |
-| pm_x1 | at least 45 deg | 79.18 | ss_cold (4 runs) | 82.73 | 79.18 | ss_cold (4 runs) | stability | met |
+| gain_ratio_mismatch | 15.84 to 16.16  | 15.94 | tt sample 6 (10 runs) |  | 15.95 | tt sample 3 (10 runs) | ratio | met |
+| inl_x1 | at most 0.8 % | 0.5398 | ss_cold (4 runs) | 0.2119 | 0.499 | ss_cold (4 runs) | model | met |
+| inl_x16 | at most 0.8 % | 0.1264 | ss_hot (4 runs) | 0.09541 | 0.1266 | ss_hot (4 runs) | model | met |
+| noise_x16 | at most 2.5 mV | 2.011 | ss_hot |  | 1.964 | ss_hot | noise | met |
+| decay_fit | at most 0.1 % | 0.07944 | ss_cold (4 runs) | 0.05435 | 0.06885 | ss_cold (4 runs) | decay | met |
+| zin_min | at least 42 ohm | 45.13 | ss_cold (4 runs) | 53.6 | 44.99 | ss_cold (4 runs) | zin | met |
+| zin_max | at most 58 ohm | 54.94 | tt (4 runs) | 54.89 | 54.91 | ss_hot (4 runs) | zin | met |
+| power | at most 15 mW | 14.48 | tt | 14.48 | 14.48 | tt | power | met |
+| noise_x16_stretch | at most 1.6 mV | 2.011 | ss_hot |  | 1.964 | ss_hot | noise | missed (stretch) |
+| pulse_width_stretch | at most 5 % | 0.6042 | ff_cold (4 runs) | 0.4522 | 0.6418 | ff_cold (4 runs) | pulsewidth | met (stretch) |
+| model_agreement | at most 2 % | 1.295 | ss_cold (4 runs) | 0.2671 | 0.9434 | ss_cold (4 runs) | model | met |
+| decay_tau | 1.5 to 2.5 us | 2.259 | ss_hot (4 runs) | 2.102 | 2.353 | ss_hot (4 runs) | decay | met |
+| function_tt | 1.07 to 1.49 V | 1.242 | tt | 1.193 | 1.193 | tt | chain | met |
+| function_corners | at most 2 % | 0.4604 | tt (4 runs) | 0.2731 | 0.4939 | ss_cold (4 runs) | fullscale | met |
+| function_mismatch | at most 2 % | 0.5533 | ss_cold sample 3 (10 runs) |  | 1.074 | ss_cold sample 7 (10 runs) | fullscale | met |
+| pm_integrator | at least 45 deg | 61.01 | ff_cold (4 runs) | 65.32 | 59.57 | ff_cold (4 runs) | stability | met |
+| pm_x1 | at least 45 deg | 79.08 | ss_cold (4 runs) | 82.71 | 79.08 | ss_cold (4 runs) | stability | met |
 | pm_x16 | at least 45 deg | 79.04 | ff_cold (4 runs) | 79.97 | 79.03 | ff_cold (4 runs) | stability | met |
-| pm_replica | at least 45 deg | 87.76 | ss_hot (4 runs) | 87.71 | 87.71 | tt (4 runs) | stability | met |
+| pm_replica | at least 45 deg | 87.53 | tt (4 runs) | 87.46 | 87.46 | tt (4 runs) | stability | met |
 | pm_bias | at least 45 deg | 81.05 | ss_hot (4 runs) | 83.52 | 81.05 | ss_hot (4 runs) | stability | met |
 | startup | at most 50 us | not measured |  | | not measured | | startup | open |
-| model_compression | at most 0.5 pp | 1.741 | ss_hot (4 runs) | 0.9254 | 2.215 | ss_hot (4 runs) | model | open |
-| psrr_x16_1mhz | at least 40 dB | -0.9959 | ss_hot (2 runs) | 2.658 | -0.7395 | ss_hot (2 runs) | psrr | missed (stretch) |
-| fullscale_vterm_offset | at most 2 % | 1.461 | ff_cold vtoff=-0.001 (8 runs) |  | 1.526 | ss_cold vtoff=-0.001 (8 runs) | fullscale | met |
-| pileup | at most 2 % | 1.705 | ss_cold (4 runs) | 1.088 | 1.506 | ss_cold (4 runs) | pileup | met |
-| x16_recovery | at most 1 mV | 0.1627 | ss_hot (4 runs) | 0.09148 | 0.1853 | ss_hot (4 runs) | recovery | met |
-| pm_vrefb | at least 45 deg | 63.14 | ss_hot (4 runs) | 65.65 | 63.13 | ss_hot (4 runs) | stability | met |
-| pm_ish | at least 45 deg | 85.63 | ss_hot (4 runs) | 86.82 | 85.63 | ss_hot (4 runs) | stability | met |
-| two_channel_rest_max | at most 0.55 V | 0.4299 | ss_hot (4 runs) | 0.4047 | 0.4299 | ss_hot (4 runs) | twochannel | met |
-| two_channel_rest_min | at least 0.25 V | 0.3993 | ff_cold (4 runs) | 0.4047 | 0.3993 | ff_cold (4 runs) | twochannel | met |
-| two_channel_crosstalk | at most 2 mV | 8.409 | ss_cold (4 runs) | 6.601 | 8.111 | ss_cold (4 runs) | twochannel | open |
-| eight_rest_max | at most 0.55 V | 0.4326 | ss_hot (4 runs) | 0.4072 | 0.4326 | ss_hot (4 runs) | eight | met |
-| eight_rest_min | at least 0.25 V | 0.4018 | ff_cold (4 runs) | 0.407 | 0.4018 | ff_cold (4 runs) | eight | met |
-| eight_crosstalk | at most 2 mV | 168.5 | ss_cold (4 runs) | 130.7 | 185.4 | ss_cold (4 runs) | eight | open |
-| eight_x1_gain_min | at least 3.4 mV/pC | 3.663 | ss_hot (4 runs) | 3.897 | 3.534 | ss_hot (4 runs) | eight | met |
-| eight_x1_gain_max | at most 4.6 mV/pC | 4.528 | ff_cold (4 runs) | 3.902 | 4.334 | ff_cold (4 runs) | eight | met |
+| logic_bench | at most 0  | not measured |  | | not measured | | logic | open |
+| logic_reset | at most 0  | not measured |  | | not measured | | logic | open |
+| flow_violations | at most 0  | not measured |  | | not measured | | flow | open |
+| flow_setup_slow | at least 0 ns | not measured |  | | not measured | | flow | open |
+| flow_hold_slow | at least 0 ns | not measured |  | | not measured | | flow | open |
+| flow_setup_fast | at least 0 ns | not measured |  | | not measured | | flow | open |
+| flow_hold_fast | at least 0 ns | not measured |  | | not measured | | flow | open |
+| model_compression | at most 0.5 pp | 0.9579 | ss_cold (4 runs) | 0.2262 | 0.4883 | ss_cold (4 runs) | model | met |
+| psrr_x16_1mhz | at least 40 dB | -1.016 | ss_hot (2 runs) | 2.443 | -0.8063 | ss_hot (2 runs) | psrr | missed (stretch) |
+| fullscale_vterm_offset | at most 2 % | 1.453 | ff_cold vtoff=-0.001 (8 runs) |  | 0.6673 | ss_hot vtoff=0.001 (8 runs) | fullscale | met |
+| pileup | at most 2 % | 1.468 | ss_cold (4 runs) | 0.9037 | 1.276 | ss_cold (4 runs) | pileup | met |
+| x16_recovery | at most 1 mV | 0.1585 | ss_hot (4 runs) | 0.08939 | 0.1822 | ss_hot (4 runs) | recovery | met |
+| pm_vrefb | at least 45 deg | 63.13 | ss_hot (4 runs) | 65.65 | 63.13 | ss_hot (4 runs) | stability | met |
+| pm_ish | at least 45 deg | 82.64 | ss_cold (4 runs) | 85.26 | 82.64 | ss_cold (4 runs) | stability | met |
+| two_channel_rest_max | at most 0.55 V | 0.4205 | ss_hot (4 runs) | 0.402 | 0.4205 | ss_hot (4 runs) | twochannel | met |
+| two_channel_rest_min | at least 0.25 V | 0.3998 | ff_cold (4 runs) | 0.402 | 0.3998 | ff_cold (4 runs) | twochannel | met |
+| two_channel_crosstalk | at most 2 mV | 1.826 | ss_cold (4 runs) | 0.6092 | 1.718 | ss_cold (4 runs) | twochannel | met |
+| eight_rest_max | at most 0.55 V | 0.4228 | ss_hot (4 runs) | 0.4044 | 0.4228 | ss_hot (4 runs) | eight | met |
+| eight_rest_min | at least 0.25 V | 0.4024 | ff_cold (4 runs) | 0.4043 | 0.4024 | ff_cold (4 runs) | eight | met |
+| eight_crosstalk | at most 2 mV | 165 | ff_cold (4 runs) | 137.4 | 184 | ff_cold (4 runs) | eight | open |
+| eight_x1_gain_min | at least 3.4 mV/pC | 3.676 | ss_hot (4 runs) | 3.925 | 3.544 | ss_hot (4 runs) | eight | met |
+| eight_x1_gain_max | at most 4.6 mV/pC | 4.53 | ff_cold (4 runs) | 3.931 | 4.334 | ff_cold (4 runs) | eight | met |
+| dvint_dvdd | at most 1 mV/V | 11.63 | tt (4 runs) | 11.63 | 11.63 | tt (4 runs) | supply | open |
 
 <!-- end of results -->
 
