@@ -3,14 +3,7 @@ dualrange eight: eight channels on one bias with rail resistance, rest levels, c
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 
-* the board reference: VREF apart through 10 ohm and 100 nF; the VTERM plane through the
-* reference's 0.1 ohm with 10 uF of bulk, and from it a VTERM pin a channel
-rrefv refb vref 10
-cvref vref 0 100n
-rrefi refb plane 0.1
-cplane plane 0 10u
-rext rext 0 20k
-.include vterm_pin.spice
+.include board_pins.spice
 .param qbusy=500p qall=100p t1=2u t2=32u
 
 * rails: 0.05 ohm of VDD and of VSS between neighbours, 0.4 ohm across the row

@@ -4,14 +4,7 @@ vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param q1=500p t1=2u
 
-* the board reference: VREF apart through 10 ohm and 100 nF; the VTERM plane through the
-* reference's 0.1 ohm with 10 uF of bulk, and from it a VTERM pin a channel
-rrefv refb vref 10
-cvref vref 0 100n
-rrefi refb plane 0.1
-cplane plane 0 10u
-rext rext 0 20k
-.include vterm_pin.spice
+.include board_pins.spice
 xpina plane pada vterma vterm_pin
 xpinb plane padb vtermb vterm_pin
 

@@ -1,3 +1,12 @@
+* the board of the multi-channel benches: VREF apart through 10 ohm and 100 nF; the VTERM
+* plane through the reference's 0.1 ohm with 10 uF of bulk, and from it a VTERM pin a channel
+* (the deck places one vterm_pin for each channel)
+rrefv refb vref 10
+cvref vref 0 100n
+rrefi refb plane 0.1
+cplane plane 0 10u
+rext rext 0 20k
+
 * one channel's VTERM pin on the board: 1 ohm from the VTERM plane, 10 uF of decoupling at the
 * pin's pad, and the bond into the chip. The channel's cable returns at the pad, so the
 * termination's current stays in its own loop, and the plane sees the integrator's share only
