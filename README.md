@@ -128,8 +128,9 @@ a channel (bench/board_pins.spice, the datasheet's application notes).
 ## Running it
 
 The project needs the SKY130 kit (sky130A under `$PDK_ROOT`), ngspice, Python 3
-with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of
-this workplace (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is
+with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command,
+which must be installed on the machine (`signoff help`); `.ci/run` stops with an
+error where it is not. Only a run whose last line is `SIGNOFF PASS` is
 signed off; today's run ends `SIGNOFF OPEN`, because the rows in
 signoff/pending are still open.
 
