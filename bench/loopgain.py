@@ -15,22 +15,46 @@ def loop_gain(voltage_run, current_run):
     return (voltage_run - current_run) / (current_run - voltage_run - 1)
 
 
-def margin(frequency, gain):
-    """(unity-gain frequency, phase margin in degrees) at the first fall of |T| through 1."""
+def log_between(frequency, k, share):
+    return np.exp(np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k])))
+
+
+def margins(frequency, gain):
+    """Every fall or rise of |T| through 1 as (frequency, phase margin in degrees), and the gain
+    margin in dB: the least attenuation where the phase reaches -180 degrees above the first
+    unity crossing (None where it never does within the run). A second unity crossing (the loop gain rising again above Ccomp's corner,
+    say) gets its own phase margin, and the lowest one is the loop's."""
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise waves.BadData(f"|T| is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz: no loop gain to cross over")
-    below = np.nonzero(magnitude <= 1)[0]
-    if not len(below):
-        raise waves.BadData(f"|T| stays above 1 up to {frequency[-1]:.3g} Hz")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * np.round(phase[0] / 360)
     if abs(phase[0]) > 90:
         raise waves.BadData(f"the loop gain's phase is {phase[0]:.0f} degrees at {frequency[0]:.3g} Hz: positive feedback or a reversed probe")
-    k = below[0]
-    share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    crossing = np.exp(np.log(frequency[k - 1]) + share * (np.log(frequency[k]) - np.log(frequency[k - 1])))
-    return crossing, 180 + phase[k - 1] + share * (phase[k] - phase[k - 1])
+    # distance from -180 degrees, wrapped into [-180, 180)
+    distance = np.mod(180 + phase + 180, 360) - 180
+    level = np.log(magnitude)
+    crossings = []
+    for k in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        share = level[k] / (level[k] - level[k + 1])
+        crossings.append((log_between(frequency, k, share), distance[k] + share * (distance[k + 1] - distance[k])))
+    if not crossings:
+        raise waves.BadData(f"|T| stays above 1 up to {frequency[-1]:.3g} Hz")
+    first = crossings[0][0]
+    attenuations = []
+    for k in np.nonzero(np.sign(distance[:-1]) != np.sign(distance[1:]))[0]:
+        # a wrap of the phase is not a crossing of -180 degrees
+        if abs(distance[k] - distance[k + 1]) > 180 or frequency[k + 1] <= first:
+            continue
+        share = distance[k] / (distance[k] - distance[k + 1])
+        attenuations.append(-20 * (level[k] + share * (level[k + 1] - level[k])) / np.log(10))
+    return crossings, min(attenuations) if attenuations else None
+
+
+def margin(frequency, gain):
+    """(first unity-gain frequency, lowest phase margin over every unity crossing)."""
+    crossings, _ = margins(frequency, gain)
+    return crossings[0][0], min(pm for _, pm in crossings)
 
 
 def run():
@@ -48,9 +72,16 @@ def run():
         other = [name for name in current if name != "frequency"]
         if len(names) != 1 or len(other) != 1:
             raise waves.BadData(f"{loop}: each file holds one vector besides frequency")
-        crossing, phase_margin = margin(frequency, loop_gain(voltage[names[0]], current[other[0]]))
-        waves.figure(f"fu_{loop}_mhz", crossing / 1e6)
-        waves.figure(f"pm_{loop}", phase_margin)
+        crossings, gain_margin = margins(frequency, loop_gain(voltage[names[0]], current[other[0]]))
+        if len(crossings) > 1:
+            listed = ", ".join(f"{f / 1e6:.4g} MHz ({pm:.1f} deg)" for f, pm in crossings)
+            print(f"note: {loop}: |T| crosses 1 {len(crossings)} times: {listed}")
+        waves.figure(f"fu_{loop}_mhz", crossings[0][0] / 1e6)
+        waves.figure(f"pm_{loop}", min(pm for _, pm in crossings))
+        waves.figure(f"unity_crossings_{loop}", len(crossings))
+        if gain_margin is None:
+            raise waves.BadData(f"{loop}: the phase does not reach -180 degrees above the crossover up to {frequency[-1]:.3g} Hz: no gain margin in the run")
+        waves.figure(f"gm_{loop}_db", gain_margin)
 
 
 if __name__ == "__main__":
