@@ -58,7 +58,7 @@ if v(xtop.xbias.d) > 0.5*v(vdd)
 end
 reset
 run
-wrdata fullscale.txt v(x1) v(x16) v(qint)
+wrdata fullscale.txt v(x1) v(x16) v(qint) v(xtop.xchan.vint)
 * ngspice -b would run the .tran again after this block, and the param measures fail on that pass
 quit
 .endc
