@@ -34,5 +34,33 @@ run
 wrdata ramp10u.txt v(vdda) v(xa.xtop.vrefb) v(xa.xtop.vbn) v(xa.xtop.xbias.p)-v(xa.xtop.xbias.vx) v(xa.xtop.xbias.sumr)-v(xa.xtop.vrefb) v(x1a) v(x16a)
 wrdata ramp1m.txt v(vddb) v(xb.xtop.vrefb) v(xb.xtop.vbn) v(xb.xtop.xbias.p)-v(xb.xtop.xbias.vx) v(xb.xtop.xbias.sumr)-v(xb.xtop.vrefb) v(x1b) v(x16b)
 wrdata dip.txt v(vddc) v(xc.xtop.vrefb) v(xc.xtop.vbn) v(xc.xtop.xbias.p)-v(xc.xtop.xbias.vx) v(xc.xtop.xbias.sumr)-v(xc.xtop.vrefb) v(x1c) v(x16c)
+* the held and the passed parts of X16 apart, for rest_drift.py (settle.py does not read these)
+let supply = v(vdda)
+let rel = v(xa.xtop.rel)
+let vint = v(xa.xtop.xchan.vint)
+let x16in_vb16f = v(xa.xtop.xchan.xx16.x16in) - v(xa.xtop.xchan.xx16.vb16f)
+let vb16f = v(xa.xtop.xchan.xx16.vb16f)
+let vgfb = v(xa.xtop.vgfb)
+let ish = v(xa.xtop.ish)
+let x16 = v(x16a)
+wrdata ramp10u_rest.txt supply rel vint x16in_vb16f vb16f vgfb ish x16
+let supply = v(vddb)
+let rel = v(xb.xtop.rel)
+let vint = v(xb.xtop.xchan.vint)
+let x16in_vb16f = v(xb.xtop.xchan.xx16.x16in) - v(xb.xtop.xchan.xx16.vb16f)
+let vb16f = v(xb.xtop.xchan.xx16.vb16f)
+let vgfb = v(xb.xtop.vgfb)
+let ish = v(xb.xtop.ish)
+let x16 = v(x16b)
+wrdata ramp1m_rest.txt supply rel vint x16in_vb16f vb16f vgfb ish x16
+let supply = v(vddc)
+let rel = v(xc.xtop.rel)
+let vint = v(xc.xtop.xchan.vint)
+let x16in_vb16f = v(xc.xtop.xchan.xx16.x16in) - v(xc.xtop.xchan.xx16.vb16f)
+let vb16f = v(xc.xtop.xchan.xx16.vb16f)
+let vgfb = v(xc.xtop.vgfb)
+let ish = v(xc.xtop.ish)
+let x16 = v(x16c)
+wrdata dip_rest.txt supply rel vint x16in_vb16f vb16f vgfb ish x16
 .endc
 .end
