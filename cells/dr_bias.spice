@@ -341,15 +341,16 @@ XLC LQ VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; holds the state through the cl
 XL7 RSELN LB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL8 RSELN LB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* supply detector against vref, 2.8 V up, 2.6 V down
-* vdd x 47/56 against vref; vrefb would sag with vdd in dropout
-XRUH VDD VDH VSS sky130_fd_pr__res_high_po w=0.35 l=116
+* supply detector against vref, 2.825 V up, 2.6 V down
+* vdd x 1363/1638 against vref; vrefb would sag with vdd in dropout
+* rel then rises near 2.93 V on a 1 ms ramp, and before 3.0 V with 3 sigma of offset and vref
+XRUH VDD VDH VSS sky130_fd_pr__res_high_po w=0.35 l=130
 XRUT VDH VDT VSS sky130_fd_pr__res_high_po w=0.35 l=145
 XRUB0 VDT RUB_1 VSS sky130_fd_pr__res_high_po w=0.35 l=340.75
 XRUB1 RUB_1 RUB_2 VSS sky130_fd_pr__res_high_po w=0.35 l=340.75
 XRUB2 RUB_2 RUB_3 VSS sky130_fd_pr__res_high_po w=0.35 l=340.75
 XRUB3 RUB_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=340.75
-XVH VDH VOKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shorts 4 units for hysteresis
+XVH VDH VOKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shorts ruh for hysteresis
 XVC VDT VREF VOK NB VDD VSS dr_bias_cmpn
 XVI VOK VOKB VDD VSS dr_bias_inv
 
@@ -436,11 +437,11 @@ XI o2 out VDD VSS dr_bias_inv
 * out high when inp > inn; nmos input for levels near vref
 .subckt dr_bias_cmpn inp inn out NB VDD VSS
 XT t NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA tail
-XN1 d1 inp t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2 o1 inn t VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 o1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3 o2 o1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1 d1 inp t VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; large for offset, about 2.5 mV sigma
+XN2 o1 inn t VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP1 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP2 o1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP3 o2 o1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN3 o2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI o2 out VDD VSS dr_bias_inv
 .ends dr_bias_cmpn
