@@ -8,10 +8,16 @@ xm5 tail VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 nf=60 ad=89.9 as=89.
 xm3 d1 d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=920 l=2 nf=92 ad=139.2 as=139.2 pd=987.8 ps=987.8
 xm4 x d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=920 l=2 nf=92 ad=139.2 as=139.2 pd=987.8 ps=987.8
 * output stage
-* m6 carries m7's current less ISH and the x1 input current, about 1.17 mA, at 0.8 of the load's
-* density; the 500 pC peak asks 6 to 7 mA of it, and at 1100 um x fell to 60 mV above the tail
-* (ss_cold), so the pair lost its gain and x1 compressed 1.6 %. At 2200 um x keeps 0.25 V.
-xm6 OUT x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2200 l=2 nf=220 ad=324.8 as=324.8 pd=2304 ps=2304
+* m6 carries m7's current less ISH and the x1 input current, about 1.26 mA; the 500 pC peak asks
+* 6 to 7 mA of it. m6 at the load's current density and, through mc, at the load's VSD, so that
+* x rests where d1 does at every corner and supply: a standing x - d1 against the pair's output
+* conductance, and m6's channel-length modulation, moved VINT with VDD.
+xm6 c x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1970 l=2 nf=197 ad=290.8 as=290.8 pd=2063 ps=2063 ; 2.14 x the load, as its current
+xmc OUT vcas c VDD sky130_fd_pr__pfet_g5v0d10v5 w=1400 l=0.5 nf=70 ad=206.6 as=206.6 pd=1466 ps=1466 ; 0.1 V in triode at the peak
+* cascode gate one load VSG and one cascode VSG below VDD: m6's VSD follows the load's
+xma a a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 nf=3 ad=4.4 as=4.4 pd=31.4 ps=31.4 ; load density at 20 uA
+xmb vcas vcas a VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; mc's density at 20 uA
+xmn vcas VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one 20 uA unit
 xm7 OUT VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=720 l=2 nf=72 ad=106.8 as=106.8 pd=758.2 ps=758.2 ; 72 x 20 uA
 * miller rc, 9 pF, zero near the loop crossover
 xrz x z VSS sky130_fd_pr__res_high_po w=2.85 l=5
