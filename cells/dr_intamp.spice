@@ -12,7 +12,7 @@ xm4 x d1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=920 l=2 nf=92 ad=139.2 as=139.2 
 * 6 to 7 mA of it. m6 at the load's current density and, through mc, at the load's VSD, so that
 * x rests where d1 does at every corner and supply: a standing x - d1 against the pair's output
 * conductance, and m6's channel-length modulation, moved VINT with VDD.
-xm6 c x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1970 l=2 nf=197 ad=290.8 as=290.8 pd=2063 ps=2063 ; 2.14 x the load, as its current
+xm6 c x VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1980 l=2 nf=198 ad=292.2 as=292.2 pd=2074 ps=2074 ; 2.15 x the load, as its current
 xmc OUT vcas c VDD sky130_fd_pr__pfet_g5v0d10v5 w=1400 l=0.5 nf=70 ad=206.6 as=206.6 pd=1466 ps=1466 ; w/l 2800, so that the 500 pC peak still passes (ss_cold)
 * cascode gate one load VSG and one cascode VSG below VDD: m6's VSD follows the load's
 xma a a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 nf=3 ad=4.4 as=4.4 pd=31.4 ps=31.4 ; load density at 20 uA
