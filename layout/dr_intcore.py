@@ -69,7 +69,12 @@ GROUPS = [
     ("pair", [(NMOS, 10, 1.5, *units(checker(40, "AB"[r % 2]), PAIR, "tail"), "VSS") for r in range(5)]),
     ("load", [(PMOS, 10, 2, *units(checker(23, "AB"[r % 2]), LOAD, "VDD"), "VDD") for r in range(4)]),
     ("tail", rows(2, (NMOS, 10, 2, *plain(30, "tail", "VBN", "VSS"), "VSS"))),
-    ("m6", rows(4, (PMOS, 10, 2, *plain(55, "VINT", "x", "VDD"), "VDD"))),
+    ("m6", rows(3, (PMOS, 10, 2, *plain(66, "c", "x", "VDD"), "VDD"))),
+    # m6's cascode and its gate's diode stack
+    ("mc", rows(2, (PMOS, 20, 0.5, *plain(35, "VINT", "vcas", "c"), "VDD"))),
+    ("ma", [(PMOS, 10, 2, *plain(3, "a", "a", "VDD"), "VDD")]),
+    ("mb", [(PMOS, 20, 0.5, *plain(1, "vcas", "vcas", "a"), "VDD")]),
+    ("mn", [(NMOS, 10, 2, *plain(1, "vcas", "VBN", "VSS"), "VSS")]),
     ("m7", rows(2, (NMOS, 10, 2, *plain(36, "VINT", "VBN", "VSS"), "VSS"))),
     # ish mirror: reference and output interdigitated, each cascode in its own well; p-fingers
     # stay 20 um wide so that every point of p-diffusion is within 15 um of the n-tap ring
