@@ -20,7 +20,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 NMOS, PMOS = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-PINS = "IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS".split()
+PINS = "IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS VTERM".split()
 
 DIFF, TAP, LI = (65, 20), (65, 44), (67, 20)
 M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
@@ -102,7 +102,7 @@ RESISTORS = [
 CAPACITORS = [
     ("cc", 30, 30, 5, 1, "z", "VINT"),
     ("cf", 30, 28.6, 5, 5, "SUM", "VINTF"),
-    ("ccomp", 30, 30, 10, 8, "m", "VSS"),
+    ("ccomp", 30, 30, 10, 8, "m", "VTERM"),
     ("cbn", 30, 30, 6, 4, "VBN", "VSS"),
 ]
 
