@@ -11,9 +11,9 @@ rsrc in vterm 50
 * the blocks of dr_top and dr_channel, with each loop-break pair opened by a probe
 xbias rext vref vrefb vgfb ish 0 0 0 0 0 0 0 rseln rel vbn vdd vdd vdd vdd vdd vdd vdd vdd 0 vrefbs vgr vgrs vgsh vgshs vgfbs dr_bias
 xterm in vterm rseln vdd 0 dr_term
-xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 dr_intcore
+xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 vterm dr_intcore
 xx1 vint x1 x1f vrefb vbn vdd 0 dr_x1
-xx16 vint x16 x16f vrefb rel vbn vdd 0 dr_x16
+xx16 vint x16 x16f vrefb rel vbn vdd 0 vterm dr_x16
 
 * probes: vp from the driving side to the sensing side, ip into the driving side
 vpint vintf vint dc 0 ac 0

@@ -1,4 +1,4 @@
-.subckt dr_intcore IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS
+.subckt dr_intcore IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS VTERM
 xamp VREF SUM VINT VBN VDD VSS dr_intamp
 * cf 43 pF, bottom plate on VINTF
 * Magic's extraction adds 95 aF/um^2 between the plates of every MIM unit (4.6 % of CF); the
@@ -30,6 +30,8 @@ xcf24 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
 xcf25 SUM VINTF sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
 * pre-integration, r1a 283, r1b 22.0 ohm, ccomp 145 pF
 * ccomp spreads the charging current of cf so the amplifier does not slew at 500 pC.
+* ccomp returns to VTERM, the input's own reference: on VSS it took the rail's bounce
+* from the other channels into M.
 xr1a1 IN m VSS sky130_fd_pr__res_high_po w=5.73 l=8.715
 xr1a2 IN m VSS sky130_fd_pr__res_high_po w=5.73 l=8.715
 xr1b1 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
@@ -40,86 +42,86 @@ xr1b5 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
 xr1b6 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
 xr1b7 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
 xr1b8 m SUM VSS sky130_fd_pr__res_high_po w=5.73 l=1.83
-xcc1 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc2 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc3 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc4 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc5 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc6 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc7 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc8 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc9 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc10 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc11 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc12 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc13 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc14 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc15 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc16 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc17 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc18 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc19 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc20 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc21 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc22 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc23 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc24 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc25 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc26 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc27 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc28 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc29 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc30 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc31 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc32 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc33 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc34 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc35 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc36 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc37 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc38 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc39 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc40 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc41 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc42 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc43 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc44 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc45 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc46 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc47 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc48 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc49 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc50 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc51 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc52 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc53 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc54 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc55 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc56 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc57 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc58 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc59 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc60 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc61 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc62 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc63 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc64 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc65 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc66 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc67 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc68 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc69 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc70 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc71 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc72 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc73 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc74 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc75 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc76 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc77 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc78 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc79 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc80 m VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc1 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc2 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc3 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc4 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc5 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc6 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc7 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc8 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc9 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc10 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc11 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc12 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc13 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc14 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc15 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc16 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc17 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc18 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc19 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc20 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc21 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc22 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc23 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc24 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc25 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc26 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc27 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc28 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc29 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc30 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc31 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc32 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc33 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc34 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc35 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc36 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc37 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc38 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc39 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc40 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc41 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc42 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc43 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc44 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc45 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc46 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc47 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc48 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc49 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc50 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc51 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc52 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc53 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc54 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc55 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc56 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc57 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc58 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc59 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc60 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc61 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc62 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc63 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc64 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc65 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc66 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc67 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc68 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc69 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc70 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc71 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc72 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc73 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc74 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc75 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc76 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc77 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc78 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc79 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc80 m VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * r1 range leg, r1 x0.85 when RSELN low
 xr1x IN sx VSS sky130_fd_pr__res_high_po w=2.85 l=13.42
 xmr1x sx RSELN SUM VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=43.5 as=43.5 pd=301.7 ps=301.7

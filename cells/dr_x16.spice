@@ -1,4 +1,4 @@
-.subckt dr_x16 VINT X16 X16F VREFB REL VBN VDD VSS
+.subckt dr_x16 VINT X16 X16F VREFB REL VBN VDD VSS VTERM
 * vb16 reference, 1/6 of vrefb, 0.39 v, 23 uA
 xrd1 VREFB t1 VSS sky130_fd_pr__res_high_po w=1 l=52
 xrd2 t1 t2 VSS sky130_fd_pr__res_high_po w=1 l=52
@@ -10,30 +10,31 @@ xrd6 vb16d VSS VSS sky130_fd_pr__res_high_po w=1 l=52
 * About 22 us, so a pulse in another channel that moves VREFB does not reach this one. Only the
 * buffer input and the bias element sit on VB16F. The filter is shorted while REL is low, so that
 * VB16F has settled when X16IN is released.
+* The capacitor returns to VTERM, as ccomp in the core, not to the channel's VSS rail.
 xrl1 vb16d l1 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 xrl2 l1 l2 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 xrl3 l2 VB16F VSS sky130_fd_pr__res_high_po w=0.35 l=210
 xmlp vb16d relb VB16F VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcv1 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv2 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv3 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv4 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv5 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv6 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv7 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv8 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv9 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv10 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv11 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv12 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv13 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv14 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv15 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv16 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv17 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv18 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv19 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcv20 VB16F VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv1 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv2 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv3 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv4 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv5 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv6 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv7 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv8 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv9 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv10 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv11 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv12 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv13 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv14 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv15 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv16 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv17 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv18 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv19 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcv20 VB16F VTERM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * vb16 buffer, the return of rg
 * Its output impedance is part of Rg: a few ohms, inductive above the loop's crossover. No capacitor on VB16.
 xb VB16F VB16 VB16 bcomp VBN VDD VSS dr_outamp

@@ -20,13 +20,13 @@ i0 in vterm dc 0
 vit in int 0
 vic in inc 0
 xterm int vterm rseln vdd 0 dr_term
-xcore inc sum vint vint vref vrefb vgfb ish rseln vbn vdd 0 dr_intcore
+xcore inc sum vint vint vref vrefb vgfb ish rseln vbn vdd 0 vterm dr_intcore
 xx1 vint x1 x1 vrefb vbn vdd 0 dr_x1
-xx16 vint x16 x16 vrefb rel vbn vdd 0 dr_x16
+xx16 vint x16 x16 vrefb rel vbn vdd 0 vterm dr_x16
 * a second x16 stage for its sweep, its input node forced: held on the first, X16IN would load
 * VINT with the 20 pF of Cc16 in the large steps
 vvintf vintf 0 dc $op_vint
-xx16f vintf x16f x16f vrefb rel vbn vdd 0 dr_x16
+xx16f vintf x16f x16f vrefb rel vbn vdd 0 vterm dr_x16
 cx16f x16f 0 5p
 vx xx16f.x16in 0 dc $op_x16in
 .param istep=40m
