@@ -135,14 +135,28 @@ xrs2 N SUM VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 * mfb returns to VREFB, not to VREF: its signal current on the VREF pin would come back
 * at VINT multiplied by the noise gain of about 150, through the board's reference impedance.
 xmfb N VGFB VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide enough that VGFB keeps 0.3 V from VSS at ss, 3.6 V, -40 C
-* ish mirror, 1:1 from the bias sink on ISH; cascodes in own wells, gates on ISH, self-biased by rsh
-* the large gates keep the mirror near 0.3 % sigma
-xmshr shr shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=6 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
-xmshrc shg ISH shr shr sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
-xrsh1 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; half a unit, 0.2 V of cascode bias
+* ish mirror, 1:1 from the bias sink on ISH; cascodes in own wells
+* msh at gm/id 15 needs only 0.15 V, so its cascode keeps 0.5 V at 3.0 V; 10000 um^2 gates for 0.3 % sigma
+xmshr shr shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=5 nf=100 ad=295.8 as=295.8 pd=2069.58 ps=2069.58
+xmshrc shg ISH shr shr sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
+xrsh1 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; a quarter unit, 0.1 V of cascode bias
 xrsh2 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-xmsh shx shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=600 l=6 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38 ; ish 65 uA
-xmshc N ISH shx shx sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=20 ad=95.7 as=95.7 pd=666.38 ps=666.38
+xrsh3 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+xrsh4 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+xmsh shx shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=5 nf=100 ad=295.8 as=295.8 pd=2069.58 ps=2069.58 ; ish 65 uA
+xmshc N vcg shx shx sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
+* regulated cascode: holds shx on shr, so msh copies mshr at any VDD - N
+* A plain cascode in 0.65 V left 1 to 2 mV/V at VINT, set by msh's drain conductance.
+xmfx VDD shx lsx VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 ; level shifts, 4 uA
+xmfr VDD shr lsr VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xmsfx lsx VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsfr lsr VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmba o1 lsr bt VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 ; 200 um^2, 1.6 mV sigma at shx
+xmbb vcg lsx bt VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xmbt bt VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmla o1 o1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmlb vcg o1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xccb vcg VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, loop at 2 to 3 MHz with 60 deg
 * vbn: the bias sends 20 uA; the channel's own diode and 43 pF hold the gate of its tails and sinks
 xmbn VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbn1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
