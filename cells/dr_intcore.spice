@@ -136,13 +136,15 @@ xrs2 N SUM VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 * at VINT multiplied by the noise gain of about 150, through the board's reference impedance.
 xmfb N VGFB VREFB VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide enough that VGFB keeps 0.3 V from VSS at ss, 3.6 V, -40 C
 * ish mirror, 1:1 from the bias sink on ISH; cascodes in own wells
+* mshn holds the ISH pin at VREFB less a VGS, so the bias sink's drain does not follow VDD
+xmshn ishc VREFB ISH VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * msh at gm/id 15 needs only 0.15 V, so its cascode keeps 0.5 V at 3.0 V; 10000 um^2 gates for 0.3 % sigma
 xmshr shr shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=5 nf=100 ad=295.8 as=295.8 pd=2069.58 ps=2069.58
-xmshrc shg ISH shr shr sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
-xrsh1 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; a quarter unit, 0.1 V of cascode bias
-xrsh2 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-xrsh3 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
-xrsh4 shg ISH VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+xmshrc shg ishc shr shr sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
+xrsh1 shg ishc VSS sky130_fd_pr__res_high_po w=1.41 l=24.8 ; a quarter unit, 0.1 V of cascode bias
+xrsh2 shg ishc VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+xrsh3 shg ishc VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+xrsh4 shg ishc VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 xmsh shx shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=5 nf=100 ad=295.8 as=295.8 pd=2069.58 ps=2069.58 ; ish 65 uA
 xmshc N vcg shx shx sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
 * regulated cascode: holds shx on shr, so msh copies mshr at any VDD - N
