@@ -17,7 +17,7 @@ rsrc in vterm 50
 
 xbias rext vref vrefb vgfb ish 0 0 0 0 0 0 0 rseln rel vbn vdd vdd vdd vdd vdd vdd vdd vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
 xterm in vterm rseln vdd 0 dr_term
-xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 vterm dr_intcore
+xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 vterm vcg vcg dr_intcore
 xx1 vint x1 x1 vrefb vbn vdd 0 dr_x1
 xx16 vint x16 x16 vrefb rel vbn vdd 0 vterm dr_x16
 

@@ -11,7 +11,7 @@ rsrc in vterm 50
 * the blocks of dr_top and dr_channel, with each loop-break pair opened by a probe
 xbias rext vref vrefb vgfb ish 0 0 0 0 0 0 0 rseln rel vbn vdd vdd vdd vdd vdd vdd vdd vdd 0 vrefbs vgr vgrs vgsh vgshs vgfbs dr_bias
 xterm in vterm rseln vdd 0 dr_term
-xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 vterm dr_intcore
+xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 vterm vcg vcgf dr_intcore
 xx1 vint x1 x1f vrefb vbn vdd 0 dr_x1
 xx16 vint x16 x16f vrefb rel vbn vdd 0 vterm dr_x16
 
@@ -30,6 +30,8 @@ vpvrefb vrefbs vrefb dc 0 ac 0
 ipvrefb 0 vrefb dc 0 ac 0
 vpish vgshs vgsh dc 0 ac 0
 ipish 0 vgsh dc 0 ac 0
+vpcas vcgf vcg dc 0 ac 0
+ipcas 0 vcg dc 0 ac 0
 
 .control
 set wr_vecnames
@@ -105,5 +107,14 @@ alter @ipish[acmag] = 1
 ac dec 20 1 10g
 wrdata ish_i.txt i(vpish)
 alter @ipish[acmag] = 0
+
+alter @vpcas[acmag] = 1
+ac dec 20 1 10g
+wrdata cas_v.txt v(vcg)
+alter @vpcas[acmag] = 0
+alter @ipcas[acmag] = 1
+ac dec 20 1 10g
+wrdata cas_i.txt i(vpcas)
+alter @ipcas[acmag] = 0
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt dr_intcore IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS VTERM
+.subckt dr_intcore IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS VTERM VCG VCGF
 xamp VREF SUM VINT VBN VDD VSS dr_intamp
 * cf 43 pF, bottom plate on VINTF
 * Magic's extraction adds 95 aF/um^2 between the plates of every MIM unit (4.6 % of CF); the
@@ -146,19 +146,20 @@ xrsh2 shg ishc VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 xrsh3 shg ishc VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 xrsh4 shg ishc VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 xmsh shx shg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=5 nf=100 ad=295.8 as=295.8 pd=2069.58 ps=2069.58 ; ish 65 uA
-xmshc N vcg shx shx sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
+xmshc N VCGF shx shx sky130_fd_pr__pfet_g5v0d10v5 w=600 l=1 nf=30 ad=92.8 as=92.8 pd=649.28 ps=649.28
 * regulated cascode: holds shx on shr, so msh copies mshr at any VDD - N
+* its amplifier's output VCG and the cascode's gate VCGF are joined outside, so that a probe can open the loop
 * A plain cascode in 0.65 V left 1 to 2 mV/V at VINT, set by msh's drain conductance.
 xmfx VDD shx lsx VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 ; level shifts, 4 uA
 xmfr VDD shr lsr VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 xmsfx lsx VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsfr lsr VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmba o1 lsr bt VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 ; 200 um^2, 1.6 mV sigma at shx
-xmbb vcg lsx bt VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+xmbb VCG lsx bt VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 xmbt bt VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmla o1 o1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmlb vcg o1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xccb vcg VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, loop at 2 to 3 MHz with 60 deg
+xmlb VCG o1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xccb VCG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, loop at 2 to 3 MHz with 60 deg
 * vbn: the bias sends 20 uA; the channel's own diode and 43 pF hold the gate of its tails and sinks
 xmbn VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbn1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -20,7 +20,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 NMOS, PMOS = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-PINS = "IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS VTERM".split()
+PINS = "IN SUM VINT VINTF VREF VREFB VGFB ISH RSELN VBN VDD VSS VTERM VCG VCGF".split()
 
 DIFF, TAP, LI = (65, 20), (65, 44), (67, 20)
 M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
@@ -58,6 +58,7 @@ def checker(count, first):
 PAIR = {"A": ("d1", "SUM"), "B": ("x", "VREF")}
 LOAD = {"A": ("d1", "d1"), "B": ("x", "d1")}
 MIRROR = {"A": ("shr", "shg"), "B": ("shx", "shg")}
+CASCODE_PAIR = {"A": ("o1", "lsr"), "B": ("VCG", "lsx")}
 
 
 def rows(count, row):
@@ -78,9 +79,17 @@ GROUPS = [
     ("m7", rows(2, (NMOS, 10, 2, *plain(36, "VINT", "VBN", "VSS"), "VSS"))),
     # ish mirror: reference and output interdigitated, each cascode in its own well; p-fingers
     # stay 20 um wide so that every point of p-diffusion is within 15 um of the n-tap ring
-    ("mirror", [(PMOS, 20, 6, *units(checker(10, "AB"[r % 2]), MIRROR, "VDD"), "VDD") for r in range(3)]),
-    ("mshrc", [(PMOS, 20, 1, *plain(30, "shg", "ISH", "shr"), "shr")]),
-    ("mshc", [(PMOS, 20, 1, *plain(30, "N", "ISH", "shx"), "shx")]),
+    ("mirror", [(PMOS, 20, 5, *units(checker(20, "AB"[r % 2]), MIRROR, "VDD"), "VDD") for r in range(5)]),
+    ("mshrc", [(PMOS, 20, 1, *plain(30, "shg", "ishc", "shr"), "shr")]),
+    ("mshc", [(PMOS, 20, 1, *plain(30, "N", "VCGF", "shx"), "shx")]),
+    ("mshn", [(NMOS, 10, 2, *plain(2, "ishc", "VREFB", "ISH"), "VSS")]),
+    # the regulated cascode's amplifier: level shifts, pair with dummies, mirror load, sinks
+    ("mfx", [(NMOS, 20, 5, *plain(2, "VDD", "shx", "lsx"), "VSS")]),
+    ("mfr", [(NMOS, 20, 5, *plain(2, "VDD", "shr", "lsr"), "VSS")]),
+    ("mbab", [(NMOS, 20, 5, *units(["A", "B"], CASCODE_PAIR, "bt"), "VSS")]),
+    ("mlab", [(PMOS, 20, 10, ["o1", "VDD", "VCG"], ["o1", "o1"], "VDD")]),
+    ("msf", [(NMOS, 10, 10, ["lsx", "VSS", "lsr"], ["VBN"] * 2, "VSS")]),
+    ("mbt", [(NMOS, 10, 10, *plain(1, "bt", "VBN", "VSS"), "VSS")]),
     ("mfb", [(PMOS, 12, 2, *plain(1, "N", "VGFB", "VREFB"), "VDD")]),
     ("mr1x", [(PMOS, 20, 0.5, *plain(10, "sx", "RSELN", "SUM"), "VDD")]),
     ("mbn", [(NMOS, 10, 2, *plain(1, "VBN", "VBN", "VSS"), "VSS")]),
@@ -92,7 +101,7 @@ RESISTORS = [
     ("r1a", 5.73, 8.715, [("IN", "m")] * 2),
     ("r1b", 5.73, 1.83, [("m", "SUM")] * 8),
     ("r1x", 2.85, 13.42, [("IN", "sx")]),
-    ("rsh", 1.41, 24.8, [("shg", "ISH")] * 2),
+    ("rsh", 1.41, 24.8, [("shg", "ishc")] * 4),
     # rs1 five units from VINTF to N, rs2 one unit from N to SUM, a dummy at each end
     ("rs", 1.41, 24.8, [("VSS", "VSS"), ("VINTF", "n1"), ("n2", "n1"), ("n2", "n3"), ("n4", "n3"),
                         ("n4", "N"), ("SUM", "N"), ("VSS", "VSS")]),
@@ -104,6 +113,7 @@ CAPACITORS = [
     ("cf", 30, 28.6, 5, 5, "SUM", "VINTF"),
     ("ccomp", 30, 30, 10, 8, "m", "VTERM"),
     ("cbn", 30, 30, 6, 4, "VBN", "VSS"),
+    ("ccb", 30, 30, 1, 1, "VCG", "VDD"),
 ]
 
 

@@ -20,7 +20,7 @@ i0 in vterm dc 0
 vit in int 0
 vic in inc 0
 xterm int vterm rseln vdd 0 dr_term
-xcore inc sum vint vint vref vrefb vgfb ish rseln vbn vdd 0 vterm dr_intcore
+xcore inc sum vint vint vref vrefb vgfb ish rseln vbn vdd 0 vterm vcg vcg dr_intcore
 xx1 vint x1 x1 vrefb vbn vdd 0 dr_x1
 xx16 vint x16 x16 vrefb rel vbn vdd 0 vterm dr_x16
 * a second x16 stage for its sweep, its input node forced: held on the first, X16IN would load
