@@ -388,3 +388,89 @@ that covers it:
      - Later work, together with M2: an integrator second stage referred away
        from VDD. The datasheet publishes the curve.
      - psrr_x16_1mhz stretch row
+
+Review of the open rows' landing and of the plan for the rest against the supply
+-------------------------------------------------------------------------------
+
+The fourth landing was reviewed with a clean-clone run of the whole check and
+a sweep of the supply on the schematic core (N1 to N4). A reviewer who had no
+part in the plan then read its section on VINT's rest against the supply and
+the landed cells, by hand (S1 to S6). Each finding, what was done, and the run
+that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 33 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The README called signoff a command of the workplace.
+     - records
+     - The README names it as a command that must be installed on the machine;
+       .ci/run stops with an error where it is not.
+     - README
+   * - N2
+     - The pending row on the plan's finds had nothing left under it.
+     - records
+     - Removed.
+     - signoff/pending
+   * - N3
+     - make crossings had not run on the present design.
+     - records
+     - Run once on the redrawn core; doc/crossings.rst names the commit.
+     - doc/crossings.rst
+   * - N4
+     - The crossing's loss of X16 was put on the x16 bias element.
+     - plan
+     - The cause was the replica's range check holding REL low; its fix (the
+       check device at Mfb's size) and its two crossing rows stand.
+     - rows of signoff/crossings/dualrange.toml
+   * - S1
+     - The start-up budget had been read from the wrong return of X16
+       (1.6 to 3.2 ms, not 250 us).
+     - critical
+     - Budget: VINT's drift from REL to the ramp's end at most 1.0 mV, and
+       VINT within 0.15 mV of its rest 10 us after the ramp. The startup
+       testbench saves VINT, X16IN - VB16F, VB16F, VGFB, ISH and REL for each
+       case, and bench/rest_drift.py prints the drift after REL, the motion in
+       the 10 us after the ramp and X16's fall over both.
+     - startup row at every corner; tests/test_rest_drift.py
+   * - S2
+     - A lever's gain had been assumed, not measured.
+     - major
+     - Each lever was tried alone in a scratch copy and its residual recorded
+       (doc/failures.rst: the first stage's imbalance, the ISH mirror's
+       cascode, the release threshold).
+     - failure notes; supply testbench
+   * - S3
+     - A cascode on m6 could clip the 500 pC peak.
+     - critical
+     - m6 at the load's density (w=1980) with a cascode of W/L 2800 (xmc,
+       w=1400 l=0.5); compression at ss_cold 0.25 % on the schematic.
+     - fullscale and function_mismatch rows
+   * - S4
+     - The core's ISH mirror cascode had 0.34 V at 3.0 V.
+     - major
+     - msh at gm/ID 15 and a regulated cascode: 0.48 to 0.54 V at 3.0 V; an
+       NMOS cascode on the ISH pin keeps the bias sink's drain off the core's
+       VDD. The mirror's share of the drift is 0.01 to 0.04 mV.
+     - supply and startup rows; pm_cascode and gm_cascode
+   * - S5
+     - The phase-margin post read only the first unity crossing.
+     - major
+     - bench/loopgain.py reads every crossing, prints the lowest phase margin,
+       the number of crossings and the gain margin; a gain margin row of
+       10 dB for every loop, and a row that VINT does not ring after 500 pC
+       (bench/ring.py).
+     - stability rows; vint_ring; tests/test_loopgain.py, tests/test_ring.py
+   * - S6
+     - The eight-channel path is VSS, not VDD.
+     - major
+     - Ccomp's bottom plate and VB16F's filter capacitor return to the
+       channel's VTERM (a pin of the core). The VDD path is left; indirect
+       compensation was tried and not built (doc/failures.rst).
+     - eight_crosstalk, in signoff/pending

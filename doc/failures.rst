@@ -305,6 +305,119 @@ has Mfb's size (w=12 l=2): ratio 15.969 to 16.050 and compression 0.08 to
 0.26 % over ten samples (ratio and fullscale at that crossing, extracted
 core).
 
+VINT's rest against the supply: the first stage's standing imbalance
+--------------------------------------------------------------------
+
+After the ISH sinks were cascoded, VINT's rest still fell 11.6 mV/V at its
+steepest (supply, tt, extracted core). With each block's supply held in turn
+on a fixed 3.6 V (scratch copies of the supply testbench, schematic, from
+2.87 V to each corner's ramp end), the integrator amplifier gave about 4.6 of
+the 5.4 mV of drift at tt and the core's ISH mirror about 0.8. Inside the
+amplifier, the output device m6 ran at 0.8 of the mirror load's current
+density, so the first stage's two drains stood 21 mV apart (X - D1 at 3.0 V,
+tt). The input pair has only about 0.6 V of drain voltage at 3.0 V, where its
+output conductance changes fast, so that standing difference became an input
+offset that moved with VDD, and m6's channel-length modulation moved X by
+another 3 to 5 mV/V. The attempts, drift from 2.87 V to the ramp's end (tt to
+3.3 V, ss_cold and ss_hot to 3.0 V, ff_cold to 3.6 V), schematic:
+
+- m6 narrowed to the load's density (w=1870), no cascode: +0.72 mV at tt, but
+  X - D1 spread 10 mV between tt and ss_cold, and m6's own channel-length
+  modulation left the amplifier's share at +1.5 mV. Dropped.
+- m6 twice as long (w=3960 l=4): +1.74 mV at tt, and 3.75 times the gate area
+  on X, which the loop's second pole pays for. Dropped.
+- m6 at the load's density with a cascode (xmc, w=1400 l=0.5) whose gate sits
+  one load VSG and one cascode VSG below VDD (xma, xmb from one 20 uA VBN
+  unit), so that m6's VSD follows the load's: -0.74 mV at tt, +0.04 at
+  ss_cold, +0.01 at ss_hot, -1.70 at ff_cold, with X - D1 within 0.1 to
+  2.4 mV at 3.0 V. Kept. The cascode's W/L of 2800 still passes the 500 pC
+  peak at ss_cold (compression 0.25 %, fullscale, schematic).
+
+What the amplifier leaves is at most 0.66 mV (ff_cold) of the 0.7 mV it was
+given; the rest of the drift came from the ISH mirror (next note).
+
+The ISH mirror's cascode in the core
+------------------------------------
+
+The core's ISH mirror was cascoded, but at 3.0 V its cascode had only 0.30 V
+and msh 0.35 V, and VINT's rest moved -0.78 mV (tt) to -1.28 mV (ff_cold)
+from 2.87 V to the ramp's end with only the mirror's supply moving (scratch
+copy, schematic). ISH times Rs1 sets VINT's rest, so the mirror must copy to
+a few ppm per volt. Attempts, schematic:
+
+- Less drop on the cascode bias resistor (msh 0.20 to 0.25 V, cascode 0.40 to
+  0.47 V): 4.1 to 7.6 mV/V, worse, because msh's drain conductance rose faster
+  than the cascode gained. Dropped.
+- msh at gm/ID 15 (w=1200 l=3, w=2000 l=4) with a plain cascode: the cascode
+  kept 0.52 V but the slope was 13.6 to 14.5 mV/V. Dropped.
+- Longer or wider plain cascodes (l=2 to 8, w up to 1000): 0.30 to 0.45 mV at
+  tt with the cascode at 0.32 to 0.37 V. Dropped.
+- A regulated cascode: a small amplifier (level shifts, an NMOS pair of
+  200 um^2 a side, 12 uA in all, 1.8 pF on its output) holds msh's drain on
+  mshr's, with msh at gm/ID 15 (w=2000 l=5), so the cascode keeps 0.48 to
+  0.54 V at 3.0 V and 0.18 to 0.24 V with N 0.3 V higher at full scale.
+  Without its compensation the loop had 11 to 30 degrees; with 1.8 pF it has
+  60 to 68 degrees at 0.6 to 2.8 MHz (scratch probe, schematic). The mirror's
+  share fell to -0.08 to -0.35 mV; the rest at ff_cold was the bias block's
+  sink, whose drain followed the core's VDD through the mirror's input. An
+  NMOS cascode on VREFB at the ISH pin (xmshn) took it away: -0.01 to
+  -0.04 mV at the four corners. Kept. Its amplifier's output and the cascode's
+  gate are the core's pins VCG and VCGF, joined in the channel, so that the
+  stability testbench opens this loop too (pm_cascode, gm_cascode).
+
+The mirror's mismatch at ss_cold rose from 0.36 to 0.42 % sigma (100 samples
+of the mirror alone): msh sits at 0.11 V there and passes some of the
+regulating amplifier's 1.7 mV of offset.
+
+The release came later than the plan said
+-----------------------------------------
+
+The plan put REL's rise at 2.87 V on a 1 ms ramp, 22 us after the supply
+detector's 2.8 V. In the startup testbench REL rose at 2.911 V at tt: the
+release timer charges 14.4 pF to 1.2 V from 0.5 uA, 27 us (ss_cold) to 38 us
+(ss_hot, C high), and the detector's comparator (w=4 l=1) spread its trip by
+13.5 mV sigma over ten samples (scratch testbench of the whole top level, tt,
+schematic). The detector's divider now trips at 2.825 V (XRUH l=130) and its
+comparator's pair and loads are w=16 l=4: REL rises at 2.911 to 2.945 V on the
+1 ms ramp with about 3 mV sigma, and at 2.890 to 2.970 V with 3 sigma and the
+board reference at +-0.5 % added, inside 2.88 to 2.98 V, so a 3.0 V supply
+always releases. The dip to 2.4 V still re-arms (REL falls at 2.417 V). The
+release timer's spread over the corners is now the largest term.
+
+The eight-channel crosstalk through VSS
+---------------------------------------
+
+With a VTERM pin a channel, seven busy channels still moved the quiet X16 by
+104 to 184 mV (eight, extracted core). Scratch copies of the eight-channel
+testbench with one rail resistive at a time (tt, schematic) gave 141 mV with
+VSS alone and 16 mV with VDD alone. Ccomp (145 pF) and VB16F's 36 pF returned
+to the channel's VSS, so the rail's bounce reached M and the x16 reference.
+Both now return to the channel's VTERM, the input's own reference (a new pin
+of the core): 20.0 to 24.5 mV (eight, schematic), 3.85 mV with VSS alone and
+16.3 mV with VDD alone; the single channel's gain, Zin and noise are unchanged
+to the fourth digit. The VDD path is what is left (next note).
+
+Indirect compensation for the VDD path (not built)
+--------------------------------------------------
+
+The Miller capacitor ties X to VINT, so X cannot follow VDD and m6's VSG takes
+the supply's step. Scratch copies of dr_intamp (schematic) tried indirect
+compensation:
+
+- Cc into the source of a cascode on the load side: VINT against VDD at 1 MHz
+  -28.3 dB against -28.4 dB, no gain, because that source follows VDD as well.
+  Dropped.
+- Cc into the source of NMOS cascodes on the input pair, their gate held a
+  resistor drop above a replica of the tail (six sizings): X16's rejection at
+  1 MHz rose from 2.8 to 9.3 to 9.8 dB (psrr, tt), but the pair and its
+  cascode must share about 0.56 V at ss_cold, 3.0 V. A low drain voltage on
+  the pair compressed 500 pC by 3.56 %; a high one left the cascode too little
+  (1.32 %); wider cascodes cut the phase margin at ss_cold to 43 degrees and
+  VINT rang after 500 pC (0.59 %); more Cc rang more (3.16 %). No sizing met
+  full scale, its mismatch, the ring row and the phase margin together.
+  Dropped. With the amplifier alone on a quiet supply X16's rejection tops
+  out near 10.5 dB, so the rest of the path to 40 dB lies in other blocks.
+
 Rows still open, with their attempts
 ------------------------------------
 startup (at most 50 us after 95 % of the supply):
