@@ -60,7 +60,8 @@ def poles(frequency, dc, corner, count):
 
 def test_three_poles_have_the_known_gain_margin():
     # the phase reaches -180 degrees at sqrt(3) corners, where |T| = dc/8
-    crossings, gain_margin = margins(FREQUENCY, poles(FREQUENCY, 2.5, 1e5, 3))
+    crossings, gain_margin, reached = margins(FREQUENCY, poles(FREQUENCY, 2.5, 1e5, 3))
+    assert reached
     assert len(crossings) == 1
     assert gain_margin == pytest.approx(20 * np.log10(8 / 2.5), abs=0.05)
     assert crossings[0][1] == pytest.approx(180 - 3 * np.degrees(np.arctan(np.sqrt(2.5 ** (2 / 3) - 1))), abs=0.3)
@@ -68,7 +69,7 @@ def test_three_poles_have_the_known_gain_margin():
 
 def test_a_phase_wrap_is_not_a_second_gain_margin():
     # five poles: -180 degrees at tan(36 deg) corners, -360 (a wrap) at tan(72 deg)
-    crossings, gain_margin = margins(FREQUENCY, poles(FREQUENCY, 2.0, 1e4, 5))
+    crossings, gain_margin, _ = margins(FREQUENCY, poles(FREQUENCY, 2.0, 1e4, 5))
     assert gain_margin == pytest.approx(20 * np.log10((1 + np.tan(np.radians(36)) ** 2) ** 2.5 / 2), abs=0.05)
 
 
@@ -83,7 +84,7 @@ def flat_then_peaking(frequency):
 
 def test_every_unity_crossing_is_read():
     gain = flat_then_peaking(FREQUENCY)
-    crossings, _ = margins(FREQUENCY, gain)
+    crossings = margins(FREQUENCY, gain)[0]
     assert len(crossings) == 3
     first, lowest = margin(FREQUENCY, gain)
     assert first == pytest.approx(crossings[0][0])
@@ -103,14 +104,24 @@ def test_lowest_margin_is_picked_in_either_order():
     low_first = np.array([10.0, 0.5, 0.5, 2.0, 0.1]) * np.exp(-1j * np.radians([0, 150, 150, 100, 200]))
     frequency = np.logspace(3, 7, 5)
     for gain in (low_first, np.array([10.0, 0.5, 0.5, 2.0, 0.1]) * np.exp(-1j * np.radians([0, 100, 100, 150, 200]))):
-        crossings, _ = margins(frequency, gain)
+        crossings = margins(frequency, gain)[0]
         assert len(crossings) == 3
         assert margin(frequency, gain)[1] == pytest.approx(min(pm for _, pm in crossings))
         assert min(pm for _, pm in crossings) < 40
 
 
-def test_no_phase_crossover_is_no_gain_margin():
-    assert margins(FREQUENCY, poles(FREQUENCY, 1e3, 1e3, 1))[1] is None
+def test_without_a_phase_crossover_the_nearest_approach_stands_in():
+    # two poles and a zero: the phase comes nearest to -180 degrees between the second pole
+    # and the zero, and turns back; read there, not at the run's end
+    s = 1j * FREQUENCY
+    gain = 1e3 / ((1 + s / 1e3) * (1 + s / 1e5)) * (1 + s / 1e7)
+    _, gain_margin, reached = margins(FREQUENCY, gain)
+    assert not reached
+    distance = np.mod(360 + np.degrees(np.angle(gain)), 360) - 180
+    above = FREQUENCY > 1e4
+    k = np.nonzero(above)[0][np.argmin(np.abs(distance[above]))]
+    assert 1e5 < FREQUENCY[k] < 1e7
+    assert gain_margin == pytest.approx(-20 * np.log10(np.abs(gain[k])), abs=0.01)
 
 
 def test_script_reads_both_runs(run_post, wrdata, tmp_path):
@@ -121,8 +132,8 @@ def test_script_reads_both_runs(run_post, wrdata, tmp_path):
     assert figures["pm_int"] == pytest.approx(51.9, abs=0.3)
     assert figures["fu_int_mhz"] == pytest.approx(0.786, rel=0.01)
     assert figures["unity_crossings_int"] == 1
-    # two poles never reach -180 degrees: no gain margin can be read, and the post fails
-    assert code != 0 and "no gain margin" in output and "gm_int_db" not in figures
+    # two poles never reach -180 degrees: the gain margin is read where the phase comes nearest
+    assert code == 0 and "does not reach -180" in output and figures["gm_int_db"] > 100
 
 
 def test_script_reads_the_gain_margin(run_post, wrdata, tmp_path):
@@ -139,7 +150,7 @@ def test_script_prints_the_lowest_margin_and_the_gain_margin(run_post, wrdata, t
     wrdata(tmp_path / "int_v.txt", ["frequency", "v(x)", "v(x)"], [FREQUENCY, a.real, a.imag])
     wrdata(tmp_path / "int_i.txt", ["frequency", "i(vp)", "i(vp)"], [FREQUENCY, d.real, d.imag])
     code, figures, output = run_post("loopgain.py", tmp_path, "int")
-    crossings, gain_margin = margins(FREQUENCY, flat_then_peaking(FREQUENCY))
+    crossings, gain_margin, _ = margins(FREQUENCY, flat_then_peaking(FREQUENCY))
     assert code == 0 and "crosses 1 3 times" in output
     assert figures["unity_crossings_int"] == 3
     assert figures["pm_int"] == pytest.approx(min(pm for _, pm in crossings), abs=0.01)
@@ -151,3 +162,14 @@ def test_missing_current_run_fails(run_post, wrdata, tmp_path):
     wrdata(tmp_path / "int_v.txt", ["frequency", "v(x)", "v(x)"], [FREQUENCY, a.real, a.imag])
     code, figures, output = run_post("loopgain.py", tmp_path, "int")
     assert code != 0 and "int_i.txt" in output and not figures
+
+
+def test_a_loop_without_value_fails_but_does_not_hide_the_others(run_post, wrdata, tmp_path):
+    a, d = probe_runs(poles(FREQUENCY, 2.5, 1e5, 3))
+    for loop in ("int", "x16"):
+        wrdata(tmp_path / f"{loop}_v.txt", ["frequency", "v(x)", "v(x)"], [FREQUENCY, a.real, a.imag])
+    wrdata(tmp_path / "x16_i.txt", ["frequency", "i(vp)", "i(vp)"], [FREQUENCY, d.real, d.imag])
+    for order in (("int", "x16"), ("x16", "int")):
+        code, figures, output = run_post("loopgain.py", tmp_path, *order)
+        assert code != 0 and "int_i.txt" in output
+        assert figures["gm_x16_db"] == pytest.approx(20 * np.log10(8 / 2.5), abs=0.05) and "pm_int" not in figures

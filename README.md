@@ -32,8 +32,8 @@ IV) to 3.3 V g5v0d10v5 devices. What changed from the original and why is in
 | Block | File | What it is |
 |---|---|---|
 | dr_term | cells/dr_term.spice | 67.6 ohm poly termination, switched range leg, clamps |
-| dr_intamp | cells/dr_intamp.spice | integrator op-amp: NMOS input pair, PMOS common-source output |
-| dr_intcore | cells/dr_intcore.spice | dr_intamp, CF, R1a/Ccomp/R1b with its range leg, T feedback, Mfb, ISH mirror, VBN diode; drawn by layout/dr_intcore.py |
+| dr_intamp | cells/dr_intamp.spice | integrator op-amp: NMOS input pair, cascoded PMOS common-source output at the load's density |
+| dr_intcore | cells/dr_intcore.spice | dr_intamp, CF, R1a/Ccomp/R1b with its range leg (Ccomp returned to VTERM), T feedback, Mfb, ISH mirror with a regulated cascode, VBN diode; drawn by layout/dr_intcore.py |
 | dr_outamp | cells/dr_outamp.spice | output op-amp of both gain stages: PMOS input pair, two stages |
 | dr_x1 | cells/dr_x1.spice | inverting stage, gain -1.2 |
 | dr_x16 | cells/dr_x16.spice | AC-coupled non-inverting stage, gain +19.2 from VINT, with its own VB16 buffer |
