@@ -433,13 +433,31 @@ startup (at most 50 us after 95 % of the supply):
 4. ISH sinks cascoded and the hold switch's release compensated (notes above):
    the 10 us ramp settles in 14.9 to 22.2 us and the dip in 10.8 to 14.4 us,
    and the 1 ms ramp still gives no value at any corner, X16 falling about
-   190 mV after REL at tt (startup, extracted core). The next step is the
-   integrator amplifier's supply rejection at DC (dvint_dvdd).
+   190 mV after REL at tt (startup, extracted core).
+5. The first stage balanced with m6 cascoded, the ISH mirror's regulated
+   cascode and REL near 2.93 V (notes above): VINT's drift from REL to the
+   ramp's end is -0.33 to +0.31 mV at the four corners, inside its 1.0 mV,
+   and the 1 ms ramp settles in 0 to 27.5 us at tt, ss_cold and ff_cold; at
+   ss_hot it settles 50.05 us after 95 %, 0.05 us over (startup, extracted
+   core, signoff run). What is left there is VINT moving 0.19 mV in the 10 us
+   after the ramp ends (budget 0.15 mV), which X16 shows as 3.6 mV: a term that
+   follows the supply's slope, not its level, and settles with the
+   integrator's 2 us decay. The replica's VGFB moves 1.1 to 1.3 mV in those
+   10 us at every corner; Mfb's well on VDD is the next suspect.
 
-dvint_dvdd (VINT's rest within 1 mV/V of the supply): 9.9 to 11.6 mV/V after
-the cascoded sinks, one attempt; the causes and the next step are in the note
-above.
+dvint_dvdd (VINT's rest within 1 mV/V of the supply), supply testbench:
 
-eight_crosstalk (at most 2 mV): the attempts are in the crosstalk note above
+1. ISH sinks cascoded: 9.9 to 11.6 mV/V (extracted core).
+2. The first stage balanced with m6 cascoded: 1.75 mV/V at tt (extracted core),
+   0.94 to 2.71 mV/V over the corners (schematic).
+3. The ISH mirror's regulated cascode and the cascode at the ISH pin: 0.43 to
+   1.45 mV/V (extracted core, signoff run), over at ss_hot (1.10) and ss_cold
+   (1.45). The amplifier's residual (its X - D1 of 0.1 to 2.4 mV at 3.0 V) and
+   Mfb's well are what is left.
+
+eight_crosstalk (at most 2 mV): the attempts are in the crosstalk notes above
 (Mfb to VREFB, VREFB and VBN decoupled, VBN sent as a current, a VTERM pin a
-channel); the path left is the on-chip supply rail.
+channel, Ccomp and VB16F's filter on VTERM, indirect compensation tried):
+104 to 184 mV before the capacitors moved to VTERM, 17.9 to 26.3 mV after
+(eight, extracted core). The path left is the on-chip VDD rail through the
+integrator's supply rejection.
