@@ -36,7 +36,9 @@ the specification's ranges that its four corners leave out:
 The run is `make crossings` (signoff/crossings/dualrange.toml, the channel's
 configuration with these four corners), with the drawn core's extracted
 netlist and the other blocks' schematics, and ten mismatch samples at each
-crossing where a row has them. Its figures are below; rows at one corner only
+crossing where a row has them. It ran once on commit 6593f6f, after the core's
+last change (the first stage at the load's density with m6 cascoded, the ISH
+mirror's regulated cascode, Ccomp on VTERM). Rows at one corner only
 (function_tt, power, noise) were run at all four crossings as well, to show
 them, though their limits hold at their own corner.
 
@@ -48,89 +50,99 @@ them, though their limits hold at their own corner.
      - Where
      - Against its limit
    * - x1_gain
-     - 3.542 mV/pC
+     - 3.556 mV/pC
      - ff_hot_3v0
      - met
    * - gain_ratio
-     - 16.05
+     - 16.052
      - ff_cold_rchigh
      - met
-   * - gain_ratio_mismatch
-     - 1.687
-     - ff_hot_3v0 sample 2
-     - missed (below)
+   * - gain_ratio with ten samples at each crossing (and the two crossing rows)
+     - 15.958 to 16.075
+     - ff_cold_rchigh sample 1
+     - met
+   * - inl_x1, inl_x16 (model)
+     - 0.324 %, 0.081 %
+     - ss_cold_3v6, ff_hot_3v0
+     - met
+   * - model_agreement, model_compression
+     - 0.420 %, 0.271 pp
+     - ff_cold_rchigh, ff_hot_3v0
+     - met
    * - noise_x16
-     - 2.048 mV
+     - 2.096 mV
      - ss_cold_3v6
      - met
-   * - decay_fit
-     - 0.0552 %
-     - ss_cold_3v6
+   * - decay_fit, decay_tau
+     - 0.0587 %, 1.848 to 2.368 us
+     - ss_cold_3v6, ff_hot_3v0
      - met
    * - zin_min, zin_max
-     - 44.97 and 54.91 ohm
+     - 45.04 and 54.93 ohm
      - ss_cold_3v6, ff_hot_3v0
      - met
    * - power
-     - 16.43 mW
+     - 16.53 mW
      - ss_cold_3v6
-     - above 15 mW at 3.6 V; the row holds at tt (14.47 mW)
-   * - decay_tau
-     - 2.363 us
-     - ff_hot_3v0
-     - met
+     - above 15 mW at 3.6 V; the row holds at tt
    * - function_tt
-     - 1.080 V
+     - 1.083 V
      - ff_hot_3v0
      - within 1.07 to 1.49 V
-   * - function_corners
-     - 0.988 %
+   * - function_corners, and with ten samples (and the crossing row)
+     - 0.981 %, 1.068 %
      - ff_cold_rchigh
      - met
-   * - function_mismatch
-     - 4.102 %
-     - ff_hot_3v0 sample 2
-     - missed (below)
-   * - stability rows
-     - pm_integrator 67.7, pm_x1 80.4, pm_x16 78.9, pm_replica 88.0,
-       pm_bias 81.7, pm_vrefb 63.7, pm_ish 86.2 deg
+   * - phase margins
+     - integrator 54.3, x1 80.2, x16 78.9, replica 87.5, bias 81.7, VREFB 63.7, ISH 84.7, the ISH mirror's cascode 61.2 deg; one unity crossing each
+     - ss_cold_3v6 for the integrator
+     - met
+   * - gain margins
+     - integrator 19.6, x1 15.9, x16 55.3, replica 24.8, bias 19.7, VREFB 29.7, ISH 31.5, cascode 30.6 dB
      - various
+     - met
+   * - vint_ring
+     - 0.112 %
+     - ss_cold_3v6
      - met
    * - startup
-     - the 1 ms ramp's X16 still moving at the end of the run
-     - every crossing
-     - open, as at the corners
-   * - fullscale_vterm_offset, pileup, x16_recovery
-     - 1.158 %, 1.920 %, 0.125 mV
-     - ff_cold_rchigh, ff_cold_rchigh, ff_hot_3v0
-     - met
-   * - two_channel and eight rest levels, eight x1 gains
-     - 0.398 to 0.420 V; 3.546 to 4.316 mV/pC
-     - various
-     - met
-   * - two_channel_crosstalk, eight_crosstalk
-     - 7.91 and 175 mV
+     - 50.05 us (the 1 ms ramp); 21.5 us at the others
+     - ff_hot_3v0
+     - missed by 0.05 us, as at ss_hot
+   * - dvint_dvdd
+     - 0.73 to 1.45 mV/V
      - ss_cold_3v6
      - open, as at the corners
+   * - fullscale_vterm_offset, pileup, x16_recovery
+     - 1.135 %, 1.921 %, 0.179 mV
+     - ff_cold_rchigh, ff_cold_rchigh, ff_hot_3v0
+     - met
+   * - two-channel and eight-channel rest levels, eight x1 gains
+     - 0.391 to 0.396 V; 3.558 to 4.340 mV/pC
+     - various
+     - met
+   * - two_channel_crosstalk
+     - 1.208 mV
+     - ss_cold_3v6
+     - met
+   * - eight_crosstalk
+     - 18.0 to 26.2 mV
+     - ss_cold_3v6
+     - open, as at the corners
+   * - psrr_x16_1mhz (stretch)
+     - 0.97 to 6.7 dB
+     - ff_hot_3v0
+     - missed, as at the corners
 
 VGFB, printed by the decay testbench, stayed 0.3 V from either rail at every
-crossing: 0.45 V at ss_cold_3v6 (0.04 V before Mfb and its replica were widened), 0.88 to 1.30 V at the others.
+crossing: 0.45 V at ss_cold_3v6, 0.88 to 1.30 V at the others. No block stopped
+working at a crossing.
 
-One block stopped working at a crossing. At ff_hot_3v0, in mismatch sample 2,
-X16 rose 54 mV for 10 pC instead of about 600 mV while X1 was normal (ratio
-and fullscale testbenches): the x16 input's bias element (w = 0.42, l = 7) and
-its replica differ so much in that sample, fast and hot, that the element
-conducts and X16IN loses the signal. It is listed in signoff/pending
-(crossings); the element's matching (its area against the replica's) is the
-thing to mend.
-
-That diagnosis did not hold. The x16 bias element's conductance at that
-crossing is 9 to 14 nS in every sample; in the failing sample VGFB sat at
-1.383 V, the replica's range check (XK3, w = 2, l = 2) read 0.13 V and held ARM
-low, so REL never rose and X16IN stayed held. XK3 now has Mfb's size
-(w = 12, l = 2). With ten mismatch samples at ff_hot_3v0 the ratio reads
-15.969 to 16.050 and the full-scale compression 0.08 to 0.26 % (ratio and
-fullscale testbenches, extracted core, present design), and that crossing is kept as two rows of
+At ff_hot_3v0 one mismatch sample of an earlier design lost X16's gain (ratio
+1.67): the replica's range check (XK3, then w = 2, l = 2) read 0.13 V with
+VGFB at 1.383 V and held ARM low, so REL never rose and X16IN stayed held. An
+earlier reading of this record put it on the x16 input's bias element, whose
+conductance was in fact 9 to 14 nS in every sample. XK3 has Mfb's size
+(w = 12, l = 2) since, and that crossing is kept as two rows of
 signoff/crossings/dualrange.toml (crossing_ratio_mismatch,
-crossing_fullscale_mismatch). The whole of ``make crossings`` was not run
-again on the present design; the table above is the earlier run's.
+crossing_fullscale_mismatch), met in this run.
