@@ -76,29 +76,29 @@ a channel (bench/board_pins.spice, the datasheet's application notes).
 
 | Row | Limit | Schematic, worst | Where | Extracted, tt | Extracted, worst | Where | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| x1_gain | 3.4 to 4.6 mV/pC | 4.521 | ff_cold (4 runs) | 3.919 | 3.536 | ss_hot (4 runs) | gain | met |
+| x1_gain | 3.4 to 4.6 mV/pC | 4.533 | ff_cold (4 runs) | 3.932 | 3.553 | ss_hot (4 runs) | gain | met |
 | gain_ratio | 15.84 to 16.16  | 15.97 | ss_hot (4 runs) | 15.98 | 15.97 | ss_hot (4 runs) | ratio | met |
-| gain_ratio_mismatch | 15.84 to 16.16  | 15.94 | tt sample 6 (10 runs) |  | 15.95 | tt sample 3 (10 runs) | ratio | met |
-| inl_x1 | at most 0.8 % | 0.5398 | ss_cold (4 runs) | 0.2119 | 0.499 | ss_cold (4 runs) | model | met |
-| inl_x16 | at most 0.8 % | 0.1264 | ss_hot (4 runs) | 0.09541 | 0.1266 | ss_hot (4 runs) | model | met |
-| noise_x16 | at most 2.5 mV | 2.011 | ss_hot |  | 1.964 | ss_hot | noise | met |
-| decay_fit | at most 0.1 % | 0.07944 | ss_cold (4 runs) | 0.05435 | 0.06885 | ss_cold (4 runs) | decay | met |
-| zin_min | at least 42 ohm | 45.13 | ss_cold (4 runs) | 53.6 | 44.99 | ss_cold (4 runs) | zin | met |
-| zin_max | at most 58 ohm | 54.94 | tt (4 runs) | 54.89 | 54.91 | ss_hot (4 runs) | zin | met |
-| power | at most 15 mW | 14.48 | tt | 14.48 | 14.48 | tt | power | met |
-| noise_x16_stretch | at most 1.6 mV | 2.011 | ss_hot |  | 1.964 | ss_hot | noise | missed (stretch) |
-| pulse_width_stretch | at most 5 % | 0.6042 | ff_cold (4 runs) | 0.4522 | 0.6418 | ff_cold (4 runs) | pulsewidth | met (stretch) |
-| model_agreement | at most 2 % | 1.295 | ss_cold (4 runs) | 0.2671 | 0.9434 | ss_cold (4 runs) | model | met |
-| decay_tau | 1.5 to 2.5 us | 2.259 | ss_hot (4 runs) | 2.102 | 2.353 | ss_hot (4 runs) | decay | met |
-| function_tt | 1.07 to 1.49 V | 1.242 | tt | 1.193 | 1.193 | tt | chain | met |
-| function_corners | at most 2 % | 0.4604 | tt (4 runs) | 0.2731 | 0.4939 | ss_cold (4 runs) | fullscale | met |
-| function_mismatch | at most 2 % | 0.5533 | ss_cold sample 3 (10 runs) |  | 1.074 | ss_cold sample 7 (10 runs) | fullscale | met |
-| pm_integrator | at least 45 deg | 61.01 | ff_cold (4 runs) | 65.32 | 59.57 | ff_cold (4 runs) | stability | met |
-| pm_x1 | at least 45 deg | 79.08 | ss_cold (4 runs) | 82.71 | 79.08 | ss_cold (4 runs) | stability | met |
-| pm_x16 | at least 45 deg | 79.04 | ff_cold (4 runs) | 79.97 | 79.03 | ff_cold (4 runs) | stability | met |
-| pm_replica | at least 45 deg | 87.53 | tt (4 runs) | 87.46 | 87.46 | tt (4 runs) | stability | met |
+| gain_ratio_mismatch | 15.84 to 16.16  | 15.94 | tt sample 3 (10 runs) |  | 15.94 | tt sample 10 (10 runs) | ratio | met |
+| inl_x1 | at most 0.8 % | 0.4512 | ss_cold (4 runs) | 0.1914 | 0.5147 | ss_cold (4 runs) | model | met |
+| inl_x16 | at most 0.8 % | 0.1377 | ss_hot (4 runs) | 0.09732 | 0.136 | ss_hot (4 runs) | model | met |
+| noise_x16 | at most 2.5 mV | 2.047 | ss_hot |  | 2.005 | ss_hot | noise | met |
+| decay_fit | at most 0.1 % | 0.08676 | ss_cold (4 runs) | 0.05876 | 0.07725 | ss_cold (4 runs) | decay | met |
+| zin_min | at least 42 ohm | 45.16 | ss_cold (4 runs) | 53.66 | 44.93 | ss_cold (4 runs) | zin | met |
+| zin_max | at most 58 ohm | 54.91 | tt (4 runs) | 54.96 | 54.96 | tt (4 runs) | zin | met |
+| power | at most 15 mW | 14.57 | tt | 14.57 | 14.57 | tt | power | met |
+| noise_x16_stretch | at most 1.6 mV | 2.047 | ss_hot |  | 2.005 | ss_hot | noise | missed (stretch) |
+| pulse_width_stretch | at most 5 % | 0.652 | ss_cold (4 runs) | 0.4785 | 0.6924 | ss_cold (4 runs) | pulsewidth | met (stretch) |
+| model_agreement | at most 2 % | 0.9894 | ss_cold (4 runs) | 0.05466 | 0.4959 | ss_cold (4 runs) | model | met |
+| decay_tau | 1.5 to 2.5 us | 2.254 | ss_hot (4 runs) | 2.089 | 2.345 | ss_hot (4 runs) | decay | met |
+| function_tt | 1.07 to 1.49 V | 1.245 | tt | 1.195 | 1.195 | tt | chain | met |
+| function_corners | at most 2 % | 0.4745 | tt (4 runs) | 0.2884 | 0.6963 | ss_cold (4 runs) | fullscale | met |
+| function_mismatch | at most 2 % | 0.7579 | ss_cold sample 3 (10 runs) |  | 1.039 | ss_cold sample 3 (10 runs) | fullscale | met |
+| pm_integrator | at least 45 deg | 56.39 | ff_cold (4 runs) | 60.34 | 54.25 | ff_cold (4 runs) | stability | met |
+| pm_x1 | at least 45 deg | 78.77 | ss_cold (4 runs) | 82.63 | 78.78 | ss_cold (4 runs) | stability | met |
+| pm_x16 | at least 45 deg | 79.03 | ff_cold (4 runs) | 79.97 | 79.02 | ff_cold (4 runs) | stability | met |
+| pm_replica | at least 45 deg | 87.53 | tt (4 runs) | 87.43 | 87.43 | tt (4 runs) | stability | met |
 | pm_bias | at least 45 deg | 81.05 | ss_hot (4 runs) | 83.52 | 81.05 | ss_hot (4 runs) | stability | met |
-| startup | at most 50 us | not measured |  | | not measured | | startup | open |
+| startup | at most 50 us | 50.23 | ss_hot (4 runs) | | not measured | | startup | open |
 | logic_bench | at most 0  | not measured |  | | not measured | | logic | open |
 | logic_reset | at most 0  | not measured |  | | not measured | | logic | open |
 | flow_violations | at most 0  | not measured |  | | not measured | | flow | open |
@@ -106,22 +106,32 @@ a channel (bench/board_pins.spice, the datasheet's application notes).
 | flow_hold_slow | at least 0 ns | not measured |  | | not measured | | flow | open |
 | flow_setup_fast | at least 0 ns | not measured |  | | not measured | | flow | open |
 | flow_hold_fast | at least 0 ns | not measured |  | | not measured | | flow | open |
-| model_compression | at most 0.5 pp | 0.9579 | ss_cold (4 runs) | 0.2262 | 0.4883 | ss_cold (4 runs) | model | met |
-| psrr_x16_1mhz | at least 40 dB | -1.016 | ss_hot (2 runs) | 2.443 | -0.8063 | ss_hot (2 runs) | psrr | missed (stretch) |
-| fullscale_vterm_offset | at most 2 % | 1.453 | ff_cold vtoff=-0.001 (8 runs) |  | 0.6673 | ss_hot vtoff=0.001 (8 runs) | fullscale | met |
-| pileup | at most 2 % | 1.468 | ss_cold (4 runs) | 0.9037 | 1.276 | ss_cold (4 runs) | pileup | met |
-| x16_recovery | at most 1 mV | 0.1585 | ss_hot (4 runs) | 0.08939 | 0.1822 | ss_hot (4 runs) | recovery | met |
-| pm_vrefb | at least 45 deg | 63.13 | ss_hot (4 runs) | 65.65 | 63.13 | ss_hot (4 runs) | stability | met |
+| model_compression | at most 0.5 pp | 0.4967 | ss_cold (4 runs) | 0.2195 | 0.3637 | ss_hot (4 runs) | model | met |
+| psrr_x16_1mhz | at least 40 dB | -0.1106 | ss_hot (2 runs) | 4.16 | 0.8238 | ss_hot (2 runs) | psrr | missed (stretch) |
+| fullscale_vterm_offset | at most 2 % | 1.553 | ff_cold vtoff=-0.001 (8 runs) |  | 0.9611 | ss_hot vtoff=0.001 (8 runs) | fullscale | met |
+| vint_ring | at most 0.5 % | 0 | tt (4 runs) | 0 | 0.0693 | ff_cold (4 runs) | fullscale | met |
+| pileup | at most 2 % | 1.209 | ff_cold (4 runs) | 1.028 | 1.074 | ff_cold (4 runs) | pileup | met |
+| x16_recovery | at most 1 mV | 0.2393 | ss_hot (4 runs) | 0.1279 | 0.247 | ss_hot (4 runs) | recovery | met |
+| pm_vrefb | at least 45 deg | 63.12 | ss_hot (4 runs) | 65.63 | 63.11 | ss_hot (4 runs) | stability | met |
 | pm_ish | at least 45 deg | 82.64 | ss_cold (4 runs) | 85.26 | 82.64 | ss_cold (4 runs) | stability | met |
-| two_channel_rest_max | at most 0.55 V | 0.4205 | ss_hot (4 runs) | 0.402 | 0.4205 | ss_hot (4 runs) | twochannel | met |
-| two_channel_rest_min | at least 0.25 V | 0.3998 | ff_cold (4 runs) | 0.402 | 0.3998 | ff_cold (4 runs) | twochannel | met |
-| two_channel_crosstalk | at most 2 mV | 1.826 | ss_cold (4 runs) | 0.6092 | 1.718 | ss_cold (4 runs) | twochannel | met |
-| eight_rest_max | at most 0.55 V | 0.4228 | ss_hot (4 runs) | 0.4044 | 0.4228 | ss_hot (4 runs) | eight | met |
-| eight_rest_min | at least 0.25 V | 0.4024 | ff_cold (4 runs) | 0.4043 | 0.4024 | ff_cold (4 runs) | eight | met |
-| eight_crosstalk | at most 2 mV | 165 | ff_cold (4 runs) | 137.4 | 184 | ff_cold (4 runs) | eight | open |
-| eight_x1_gain_min | at least 3.4 mV/pC | 3.676 | ss_hot (4 runs) | 3.925 | 3.544 | ss_hot (4 runs) | eight | met |
-| eight_x1_gain_max | at most 4.6 mV/pC | 4.53 | ff_cold (4 runs) | 3.931 | 4.334 | ff_cold (4 runs) | eight | met |
-| dvint_dvdd | at most 1 mV/V | 11.63 | tt (4 runs) | 11.63 | 11.63 | tt (4 runs) | supply | open |
+| gm_integrator | at least 10 dB | 21.97 | ss_cold (4 runs) | 21.94 | 21.21 | ss_cold (4 runs) | stability | met |
+| gm_x1 | at least 10 dB | 19.48 | ff_cold (4 runs) | 19.8 | 19.48 | ff_cold (4 runs) | stability | met |
+| gm_x16 | at least 10 dB | 54.78 | ss_cold (4 runs) | 60.89 | 54.92 | ss_cold (4 runs) | stability | met |
+| gm_replica | at least 10 dB | 32.33 | tt (4 runs) | 32.41 | 32.41 | tt (4 runs) | stability | met |
+| gm_bias | at least 10 dB | 18.84 | ss_hot (4 runs) | 22.84 | 18.84 | ss_hot (4 runs) | stability | met |
+| gm_vrefb | at least 10 dB | 29.48 | ff_cold (4 runs) | 33.1 | 29.49 | ff_cold (4 runs) | stability | met |
+| gm_ish | at least 10 dB | 36.19 | ff_cold (4 runs) | 37.4 | 36.19 | ff_cold (4 runs) | stability | met |
+| pm_cascode | at least 45 deg | 62.24 | ff_cold (4 runs) | 63.99 | 62.03 | ff_cold (4 runs) | stability | met |
+| gm_cascode | at least 10 dB | 28.52 | tt (4 runs) | 31.42 | 30.65 | ss_cold (4 runs) | stability | met |
+| two_channel_rest_max | at most 0.55 V | 0.3946 | ss_hot (4 runs) | 0.392 | 0.3946 | ss_hot (4 runs) | twochannel | met |
+| two_channel_rest_min | at least 0.25 V | 0.3908 | ff_cold (4 runs) | 0.392 | 0.3908 | ff_cold (4 runs) | twochannel | met |
+| two_channel_crosstalk | at most 2 mV | 1.865 | ss_cold (4 runs) | 0.6387 | 1.706 | ss_cold (4 runs) | twochannel | met |
+| eight_rest_max | at most 0.55 V | 0.3968 | ss_hot (4 runs) | 0.3944 | 0.3968 | ss_hot (4 runs) | eight | met |
+| eight_rest_min | at least 0.25 V | 0.3934 | ff_cold (4 runs) | 0.3944 | 0.3934 | ff_cold (4 runs) | eight | met |
+| eight_crosstalk | at most 2 mV | 24.28 | ss_cold (4 runs) | 21.25 | 26.33 | ss_cold (4 runs) | eight | open |
+| eight_x1_gain_min | at least 3.4 mV/pC | 3.683 | ss_hot (4 runs) | 3.934 | 3.555 | ss_hot (4 runs) | eight | met |
+| eight_x1_gain_max | at most 4.6 mV/pC | 4.542 | ff_cold (4 runs) | 3.94 | 4.349 | ff_cold (4 runs) | eight | met |
+| dvint_dvdd | at most 1 mV/V | 1.45 | ss_cold (4 runs) | 0.4304 | 1.449 | ss_cold (4 runs) | supply | met at tt, open at ss_cold |
 
 <!-- end of results -->
 
