@@ -98,7 +98,7 @@ a channel (bench/board_pins.spice, the datasheet's application notes).
 | pm_x16 | at least 45 deg | 79.03 | ff_cold (4 runs) | 79.97 | 79.02 | ff_cold (4 runs) | stability | met |
 | pm_replica | at least 45 deg | 87.53 | tt (4 runs) | 87.43 | 87.43 | tt (4 runs) | stability | met |
 | pm_bias | at least 45 deg | 81.05 | ss_hot (4 runs) | 83.52 | 81.05 | ss_hot (4 runs) | stability | met |
-| startup | at most 50 us | 50.23 | ss_hot (4 runs) | | not measured | | startup | open |
+| startup | at most 50 us | 50.23 | ss_hot (4 runs) | 18.49 | 50.05 | ss_hot (4 runs) | startup | met at tt, open at ss_hot |
 | logic_bench | at most 0  | not measured |  | | not measured | | logic | open |
 | logic_reset | at most 0  | not measured |  | | not measured | | logic | open |
 | flow_violations | at most 0  | not measured |  | | not measured | | flow | open |
