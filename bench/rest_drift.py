@@ -16,10 +16,10 @@ AFTER = 10e-6
 NODES = ("supply", "rel", "vint", "x16in_vb16f", "vb16f", "vgfb", "ish", "x16")
 
 
-def crossing(time, value, level, rising=True):
-    """Time of the last crossing of level in the given direction; None if there is none."""
+def crossing(time, value, level):
+    """Time of the last upward crossing of level; None if there is none."""
     above = value >= level
-    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
     if not len(edges):
         return None
     k = edges[-1]
