@@ -8,4 +8,6 @@ cpad in 0 1.5p
 cx1 x1 0 5p
 cx16 x16 0 5p
 
-xtop in vterm vref rext x1 x16 vdd 0 dr_top
+.include logic_idle.spice
+
+xtop in vterm vref rext x1 x16 vccd a0 a1 a2 a3 a4 a5 acal vdd 0 dr_top

@@ -18,10 +18,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import waves  # noqa: E402  (bench/, put on the path by blocks)
+import calibration  # noqa: E402
 from channel import RANGES, READ_NS, Channel, ModelError, compression_pct, range_inl_pct  # noqa: E402
 from noise_cds import after_sampling  # noqa: E402  (the benches' weighting by 2(1 - cos wT))
 
 PULSES_PC = (6.0, 30.0, 100.0, 500.0)
+BURST_CYCLE_S, BURST_S = 0.8e-3, 5e-3     # the logic's minimum cycle; a burst of 5 ms at code 63
 FIRST_US, APART_US = 2.0, 30.0
 BOLTZMANN = 1.380649e-23
 
@@ -54,6 +56,25 @@ def transistor_gains(path):
         x16_gain = (np.interp(t1, time, x16) - np.interp(t0, time, x16)) / charge * 1e3
         found[nominal] = (charge, x1_gain, x16_gain)
     return found
+
+
+def calibration_reference(path, supply):
+    """X1's fall and X16's rise (V) READ_NS after the channel's CAL rises in block run 5, each
+    against its level just before."""
+    columns = waves.read(path)
+    time = columns[next(iter(columns))]
+    x1, x16, cal = (waves.column(columns, name, path) for name in ("v(x1)", "v(x16)", "v(xtop.cal)"))
+    high = np.flatnonzero((cal[1:] >= supply / 2) & (cal[:-1] < supply / 2))
+    if high.size != 1:
+        raise ModelError(f"{path}: CAL rises {high.size} times, not once")
+    n = high[0]
+    rise = time[n] + (supply / 2 - cal[n]) / (cal[n + 1] - cal[n]) * (time[n + 1] - time[n])
+    read = rise + READ_NS * 1e-9
+    if time[-1] < read:
+        raise ModelError(f"{path}: the run stops before the readout")
+    before = rise - 5e-9
+    return (-(np.interp(read, time, x1) - np.interp(before, time, x1)),
+            np.interp(read, time, x16) - np.interp(before, time, x16))
 
 
 def compressions(model, reference):
@@ -145,8 +166,43 @@ def main():
         print_figure("noise_x16_thermal_source_mv",
                      1e3 * np.hypot(after_sampling(*spectra["x16"], READ_NS * 1e-9),
                                     after_sampling(f_ac, source, READ_NS * 1e-9)))
+        calibrate(channel, parameters, folder, header, netlist, supply)
     except (ModelError, blocks.BadData) as error:
         sys.exit(f"model bench: {error}")
+
+
+def calibrate(channel, parameters, folder, header, netlist, supply):
+    """The calibration path: the whole code range, its INL against code, the transistor run at
+    code 43 against the model, and X16's baseline after a burst at the minimum cycle."""
+    print_figure("cal_c_pf", parameters.c_cal * 1e12)
+    print_figure("cal_r_ohm", parameters.r_cal)
+    print_figure("k_cal_split", calibration.k_cal(parameters))
+    print_figure("x16_high_pass_ms", parameters.tau_hp * 1e3)
+    codes = np.arange(calibration.CODES)
+    x1 = -calibration.response(channel, codes, ("x1",))["x1"]
+    low = codes[:calibration.X16_LAST_CODE + 1]
+    x16 = calibration.response(channel, low, ("x16",))["x16"]
+    print_figure("cal_x1_mv_per_code", 1e3 * np.polyfit(codes, x1, 1)[0])
+    print_figure("cal_x16_mv_per_code", 1e3 * np.polyfit(low, x16, 1)[0])
+    print_figure("cal_inl_x1_pct", calibration.inl_against_code(codes, x1))
+    print_figure("cal_inl_x16_pct", calibration.inl_against_code(low, x16))
+    (folder / "calibration.csv").write_text("code,x1_v,x16_v\n" + "".join(
+        f"{code},{a:.8g},{x16[code] if code < low.size else float('nan'):.8g}\n" for code, a in zip(codes, x1)))
+
+    blocks.simulate("calpulse.sp", folder, header, netlist, minutes=20)
+    x1_t, x16_t = calibration_reference(folder / "calpulse.txt", supply)
+    x1_m, x16_m = x1[43], x16[43]
+    print_figure("cal_x1_code43_mv", 1e3 * x1_m)
+    print_figure("cal_x16_code43_mv", 1e3 * x16_m)
+    print_figure("transistor_cal_x1_code43_mv", 1e3 * x1_t)
+    print_figure("transistor_cal_x16_code43_mv", 1e3 * x16_t)
+    print_figure("cal_agreement_pct", 100 * max(abs(x1_m / x1_t - 1), abs(x16_m / x16_t - 1)))
+
+    x, y = (np.asarray(part, float) for part in parameters.f16_curve)
+    slope = float(np.interp(parameters.x16in0, x, np.gradient(y, x)))
+    drop = -calibration.burst_baseline(parameters, 63, BURST_CYCLE_S, BURST_S, parameters.tau_hp, slope)
+    print_figure("x16_burst_drop_mv", 1e3 * drop)
+    print_figure("x16_burst_baseline_v", parameters.x16_0 - drop)
 
 
 if __name__ == "__main__":

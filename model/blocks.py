@@ -21,6 +21,7 @@ import range_check  # noqa: E402
 import waves  # noqa: E402
 from waves import BadData  # noqa: E402
 
+import calibration  # noqa: E402
 from channel import STEP_NS, Channel, ModelError, Parameters  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
@@ -272,6 +273,32 @@ def spectrum(path):
     return columns[next(iter(columns))], waves.column(columns, "onoise_spectrum", path)
 
 
+def calibration_capacitor(folder):
+    """(Ccal, Rcal) from block run 4: SUM's admittance with S_sum closed less that with it open,
+    Y = j w C / (1 + j w R C). C from 10 to 100 kHz, where the switch is no part of it; R from
+    the real part of 1 / Y where Y's phase is 20 to 85 deg (w R C from about 0.09 to 2.7)."""
+    on, off = (waves.read(Path(folder) / name) for name in ("calon.txt", "caloff.txt"))
+    frequency = on[next(iter(on))]
+    if not np.array_equal(off[next(iter(off))], frequency):
+        raise ModelError("caloff.txt: not at the frequencies of calon.txt")
+    y = -(waves.column(on, "i(vs)") - waves.column(off, "i(vs)"))
+    w = 2 * np.pi * frequency
+    low = (frequency >= 1e4) & (frequency <= 1e5)
+    if low.sum() < 5:
+        raise ModelError("calon.txt: too few points from 10 to 100 kHz")
+    c_cal = float(np.median(np.imag(y[low]) / w[low]))
+    if not c_cal > 0:
+        raise ModelError(f"block run 4: S_sum closed adds {c_cal * 1e12:.4g} pF at SUM, not a capacitor")
+    phase = np.degrees(np.angle(y))
+    mid = (phase < 85) & (phase > 20)
+    if mid.sum() < 5:
+        raise ModelError("block run 4: the switch's resistance shows at too few frequencies")
+    r_cal = float(np.median(np.real(1 / y[mid])))
+    if not r_cal > 0:
+        raise ModelError("block run 4: no series resistance of the switch could be read")
+    return c_cal, r_cal
+
+
 def parameters(folder, header, netlist, corner, temp, supply):
     """Runs the two block runs in the folder and reads the model's parameters from them."""
     folder = Path(folder)
@@ -286,6 +313,7 @@ def parameters(folder, header, netlist, corner, temp, supply):
     values["x16in_high"] = f"{op['v(xx16.x16in)'] + 0.14:.6g}"
     values["op_range_cmp"] = f"{range_check.printed(log, 'range_cmp'):.10g}"
     range_state(simulate("static.sp", folder, header, netlist, values), supply, "block run 2")
+    simulate("cal.sp", folder, header, netlist, {"op_vrefb": values["op_vrefb"], "op_sum": f"{op['v(sum)']:.10g}"})
     return read(folder, op, corner, temp)
 
 
@@ -404,6 +432,10 @@ def _read(folder, op, corner, temp):
     drawn, reached = source_drawn(parameters, folder / "slew.txt", 40e-3, parameters.r_term)
     if not reached:
         parameters.i_source = drawn
+    # the calibration path: its capacitor (block run 4), its levels, and X16IN's high-pass
+    parameters.c_cal, parameters.r_cal = calibration_capacitor(folder)
+    parameters.v_refb, parameters.v_sum = float(op["v(vrefb)"]), float(op["v(sum)"])
+    parameters.tau_hp = float(calibration.tau_hp(frequency, x16in / v_int, r_16))
     parameters.extra = {"temp": float(temp), "k_measured": float(k_measured), "fit_network_worst": fit_network,
                         "fit_sum_worst": fit_sum, "fit_zero_worst": fit_zero, "fit_amplifier_worst": fit_amplifier,
                         "fit_tail_rms_v": fit_tail, "fit_sink_rms_v": fit_sink, "source_limit_reached": reached,

@@ -109,6 +109,12 @@ class Parameters:
     f16_curve: list        # [[X16IN], [X16]]
     w_16: float
     extra: dict = field(default_factory=dict)   # figures of the fits, for the record
+    # the calibration path (model/calibration.py); zero where a parameter set has none
+    c_cal: float = 0.0     # F, the calibration capacitor as SUM sees it through S_sum
+    r_cal: float = 0.0     # ohm, S_sum's resistance in series with it
+    v_refb: float = 0.0    # V, VREFB at rest: the DAC's top
+    v_sum: float = 0.0     # V, SUM at rest
+    tau_hp: float = 0.0    # s, X16IN's high-pass behind VINT
 
     POSITIVE = ("r_term", "r_1", "r_src", "g_1a", "g_1b", "c_comp", "c_sum", "c_f", "g_m1", "i_tail", "c_1",
                 "c_c", "r_z", "g_m2", "i_source", "i_sink", "c_out", "r_t", "a_0", "w_1", "w_16", "r_16")
@@ -269,8 +275,9 @@ class Channel:
         inside = (wanted > -p.i_sink) & (wanted < p.i_source)
         return np.clip(wanted, -p.i_sink, p.i_source), -p.g_m2 * inside
 
-    def currents(self, y, i_n, r_p):
-        """The node equations' right-hand sides (currents into each node, A) and their Jacobian."""
+    def currents(self, y, i_n, r_p, i_s=0.0):
+        """The node equations' right-hand sides (currents into each node, A) and their Jacobian;
+        i_n is drawn from IN, i_s pushed into SUM (the calibration capacitor's)."""
         p = self.p
         m, s, v, x, w = y
         d = 1 / r_p + p.g_1a + p.g_1x
@@ -285,7 +292,7 @@ class Channel:
         i_load, di_load = self.second_stage(x_load)
         i_c = (x - v - w) / p.r_z
         f = np.array([p.g_1a * (a - m) - p.g_1b * (m - s),
-                      p.g_1b * (m - s) + p.g_1x * (a - s) + i_t,
+                      p.g_1b * (m - s) + p.g_1x * (a - s) + i_t + i_s,
                       i_2 - i_load + i_c,
                       -i_1 - i_c,
                       i_c])
@@ -299,10 +306,12 @@ class Channel:
             [zero, zero, zero - gz, zero + gz, zero - gz]])
         return f, j, a
 
-    def solve(self, drive, until_ns, r_p=None):
-        """The node equations under a current drawn from IN (drive(time_ns) -> A, one per column),
-        from rest: the time (ns) and, against it, IN and the five unknowns (V), shape (steps, 6, n)."""
+    def solve(self, drive, until_ns, r_p=None, into_sum=None):
+        """The node equations under a current drawn from IN (drive(time_ns) -> A, one per column)
+        and one pushed into SUM (into_sum, alike; none if not given), from rest: the time (ns) and,
+        against it, IN and the five unknowns (V), shape (steps, 6, n)."""
         r_p = self.p.r_p if r_p is None else r_p
+        into_sum = into_sum or (lambda t: 0.0)
         steps = int(round(until_ns / STEP_NS))
         h = STEP_NS * 1e-9
         c = self.p.capacitance()
@@ -313,13 +322,14 @@ class Channel:
         previous = None
         for step in range(1, steps + 1):
             i_n = np.broadcast_to(drive(step * STEP_NS), (n,))
+            i_s = np.broadcast_to(into_sum(step * STEP_NS), (n,))
             # second-order backward difference (backward Euler on the first step):
             # C (k0 y_new - k1 y + k2 y_old) / h = f(y_new)
             k0, k1, k2 = (1.0, 1.0, 0.0) if previous is None else (1.5, 2.0, 0.5)
             past = k1 * y - (k2 * previous if previous is not None else 0)
             guess = y + (y - previous) if previous is not None else y.copy()
             for _ in range(NEWTON):
-                f, j, a = self.currents(guess, i_n, r_p)
+                f, j, a = self.currents(guess, i_n, r_p, i_s)
                 residual = np.einsum("ij,jn->in", c, k0 * guess - past) / h - f
                 jacobian = k0 * c[None] / h - np.moveaxis(j, 2, 0)
                 delta = np.linalg.solve(jacobian, -residual.T[..., None])[..., 0].T
@@ -329,7 +339,7 @@ class Channel:
             else:
                 raise ModelError(f"the node equations do not converge at {step * STEP_NS:.1f} ns")
             previous, y = y, guess
-            _, _, a = self.currents(y, i_n, r_p)
+            _, _, a = self.currents(y, i_n, r_p, i_s)
             record[step, 0], record[step, 1:] = a, y
         return np.arange(steps + 1) * STEP_NS, record
 
@@ -340,9 +350,20 @@ class Channel:
         p = self.p
         q_n = np.atleast_1d(np.asarray(norton_pc, float)) * 1e-12
         time, nodes = self.solve(lambda t: q_n * pulse(t) * 1e9, until_ns)
+        record = self.stages(time, nodes, outputs)
+        h = STEP_NS * 1e-9
+        cable = q_n * pulse(time)[:, None] * 1e9 + nodes[:, 0] / p.r_src
+        record[1:, 3] = np.cumsum((cable[1:] + cable[:-1]) / 2, axis=0) * h
+        return time, record
+
+    def stages(self, time, nodes, outputs):
+        """The output stages behind VINT from the node equations' answer: against time, v,
+        X1 - X10 and X16 - X160 (V), and a fourth column left zero; an output not asked for stays
+        zero."""
+        p = self.p
         v = nodes[:, 1 + V]
         h = STEP_NS * 1e-9
-        record = np.zeros((time.size, 4, q_n.size))
+        record = np.zeros((time.size, 4, v.shape[1]))
         record[:, 0] = v
         for index, (name, stage, w, rest, through) in enumerate(
                 (("x1", self.f1, p.w_1, p.x1_0, lambda v: p.vint0 + v),
@@ -353,9 +374,7 @@ class Channel:
             lag = w * h / 2
             for n in range(1, time.size):      # trapezoidal rule on the first-order lag
                 record[n, index] = ((1 - lag) * record[n - 1, index] + lag * (target[n] + target[n - 1])) / (1 + lag)
-        cable = q_n * pulse(time)[:, None] * 1e9 + nodes[:, 0] / p.r_src
-        record[1:, 3] = np.cumsum((cable[1:] + cable[:-1]) / 2, axis=0) * h
-        return time, record
+        return record
 
     def readout(self, charges_pc, outputs=("x1", "x16")):
         """At the readout, for charges into IN as a bench meters them (pC): each output's change

@@ -23,6 +23,8 @@ vic in inc 0
 xterm int vterm rseln vdd 0 dr_term
 xcore inc sum vint vint vref vrefb vgfb ish rseln vbn vdd 0 vterm vcg vcg dr_intcore
 xx1 vint x1 x1 vrefb vbn vdd 0 dr_x1
+* the channel's calibration capacitor, idle on VCAL at code 0
+xcal sum vrefb 0 vrefb vdd 0 dr_cal
 xx16 vint x16 x16 vrefb rel vbn vdd 0 vterm dr_x16
 * wire estimates of dr_channel and dr_top
 cw_vint vint 0 150f
@@ -40,7 +42,7 @@ let rseln = v(rseln)
 let range_cmp = v(xbias.d)
 print rseln range_cmp
 print v(vref) v(vterm) v(vrefb) v(vgfb) v(rseln) v(rel) i(vish) i(vvbn) v(vint) v(sum) v(x1) v(x16) v(xx16.x16in) v(xx16.vb16f)
-ac dec 20 1k 300meg
+ac dec 20 1 300meg
 wrdata ac.txt i(vsig) i(vic) v(vint) v(x1) v(x16) v(xx16.x16in) v(in) v(xcore.m) v(sum) v(vref) v($amp_x) v($amp_z)
 noise v(vint) vsig dec 10 100 3g
 setplot noise1
@@ -54,6 +56,6 @@ wrdata noise_x16.txt onoise_spectrum
 * 1 A into X with the loop closed: the amplifier's capacitances against a known current
 alter @vsig[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 20 1k 300meg
+ac dec 20 1 300meg
 wrdata probe.txt v(vint) v(sum) v($amp_x) v($amp_z)
 .endc

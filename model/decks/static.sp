@@ -22,6 +22,8 @@ vic in inc 0
 xterm int vterm rseln vdd 0 dr_term
 xcore inc sum vint vint vref vrefb vgfb ish rseln vbn vdd 0 vterm vcg vcg dr_intcore
 xx1 vint x1 x1 vrefb vbn vdd 0 dr_x1
+* the channel's calibration capacitor, idle on VCAL at code 0
+xcal sum vrefb 0 vrefb vdd 0 dr_cal
 xx16 vint x16 x16 vrefb rel vbn vdd 0 vterm dr_x16
 * a second x16 stage for its sweep, its input node forced: held on the first, X16IN would load
 * VINT with the 20 pF of Cc16 in the large steps

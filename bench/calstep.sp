@@ -1,0 +1,76 @@
+dualrange calstep: a write from code 0 to 32 and the first trigger that the logic accepts, against a settled code 32
+* channel A's logic writes code 32 at 20 us and a trigger comes every 2 us from then on; the logic
+* takes the first one after its hold-off. Channel B, a second chip on the same board, holds code 32
+* on its DAC from power-up (VCAL settled long before) and takes its CAL from the same logic output,
+* so both pulses start together. X1 of A against X1 of B is the error of the first accepted pulse;
+* tau_cal is the time VCAL of A takes to cover 63.2 % of its step toward B's.
+.include chip.spice
+.param val={256+64+32}
+.param twr=20u
+
+vsup vdd 0 pwl(0 0 10u {vdd})
+vvccd vccd 0 pwl(0 0 10u {vccd})
+vrstn rstn 0 pwl(0 0 14u 0 14.01u 1.8)
+vwr wr 0 pwl(0 0 {twr} 0 {twr+10n} 1.8)
+vtrig trig 0 pulse(0 1.8 {twr+14u} 10n 10n 1u 2u)
+
+* the logic in co-simulation, as in calboard.spice
+vclkctl clkctl 0 1
+aclk clkctl dclk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0)
+.include calvalue.spice
+ain [rstn trig wr] [drstn dtrig dwr] logicin
+.model logicin adc_bridge(in_low=0.9 in_high=0.9)
+ahost [dclk drstn dtrig dwr dv15 dv14 dv13 dv12 dv11 dv10 dv9 dv8 dv7 dv6 dv5 dv4 dv3 dv2 dv1 dv0]
++ [dd5 dd4 dd3 dd2 dd1 dd0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy dsdo] host
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"]
+aout [dd5 dd4 dd3 dd2 dd1 dd0 dc0] [l5 l4 l3 l2 l1 l0 lcal] logicout
+.model logicout dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
+
+.subckt step_board vdd vccd refb l0 l1 l2 l3 l4 l5 lcal x1 x16
+.include reference.spice
+cpad in 0 1.5p
+rsrc in vterm 50
+cx1 x1 0 5p
+cx16 x16 0 5p
+xb0 l0 0 0 vccd vccd a0 sky130_fd_sc_hd__buf_2
+xb1 l1 0 0 vccd vccd a1 sky130_fd_sc_hd__buf_2
+xb2 l2 0 0 vccd vccd a2 sky130_fd_sc_hd__buf_2
+xb3 l3 0 0 vccd vccd a3 sky130_fd_sc_hd__buf_2
+xb4 l4 0 0 vccd vccd a4 sky130_fd_sc_hd__buf_2
+xb5 l5 0 0 vccd vccd a5 sky130_fd_sc_hd__buf_2
+xbc lcal 0 0 vccd vccd acal sky130_fd_sc_hd__buf_2
+xtop in vterm vref rext x1 x16 vccd a0 a1 a2 a3 a4 a5 acal vdd 0 dr_top
+.ends step_board
+
+vboarda refa 0 pwl(0 0 {10u*(vref+0.2)/vdd} {vref})
+xa vdd vccd refa l0 l1 l2 l3 l4 l5 lcal x1a x16a step_board
+* B's code from constant levels: 32 is bit 5 alone
+vboardb refb 0 pwl(0 0 {10u*(vref+0.2)/vdd} {vref})
+xb vdd vccd refb 0 0 0 0 0 vccd lcal x1b x16b step_board
+
+.tran 0.5n {twr+14u+90u+2u} 0 20n uic
+.control
+run
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tcode when v(xa.xtop.d5)=$&half rise=1
+meas tran tcal when v(xa.xtop.cal)=$&half rise=1
+let ta = tcal - 5e-9
+let tb = tcal + 300e-9
+meas tran x1a0 find v(x1a) at=$&ta
+meas tran x1a1 find v(x1a) at=$&tb
+meas tran x1b0 find v(x1b) at=$&ta
+meas tran x1b1 find v(x1b) at=$&tb
+meas tran vcal0 find v(xa.xtop.vcal) at=$&tcode
+meas tran vcalb find v(xb.xtop.vcal) at=$&ta
+meas tran vcala find v(xa.xtop.vcal) at=$&ta
+let vtau = vcal0 - 0.632*(vcal0 - vcalb)
+meas tran t63 when v(xa.xtop.vcal)=$&vtau fall=1
+let step_error_pct = 100*((x1a0 - x1a1)/(x1b0 - x1b1) - 1)
+let tau_cal_us = (t63 - tcode)*1e6
+let first_pulse_after_write_us = (tcal - tcode)*1e6
+let vcal_short_mv = (vcala - vcalb)*1e3
+print step_error_pct tau_cal_us first_pulse_after_write_us vcal_short_mv
+quit
+.endc
+.end
