@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff run plots crossings layout schematic model
+.PHONY: test pytest signoff run plots crossings layout schematic model logic flow cosim
 
 CORE_NETLIST := build/extracted/dr_intcore_merged.spice
 
@@ -54,3 +54,22 @@ BENCHES := gain ratio decay zin noise power fullscale chain stability startup pu
 crossings: $(CORE_NETLIST)
 	mkdir -p build
 	signoff sim signoff/crossings/dualrange.toml $(BENCHES) --corner $(CROSSINGS) --out build/crossings | tee build/crossings.log
+
+# the calibration logic: its self-checking bench and reset test (Icarus), and the stock
+# OpenROAD flow into build/flow with its figures
+logic:
+	logic/run_bench.sh
+
+flow:
+	logic/run_flow.sh
+	$(PYTHON) logic/flow_report.py build/flow
+
+# dr_calctl with an spi host, compiled for d_cosim (simulation="ivlng") in the analog benches;
+# HOLDOFF in clocks, 7 tau_cal (make -B cosim HOLDOFF=N after a change)
+HOLDOFF ?= 700
+COSIM := build/logic/cal_host.vvp
+cosim: $(COSIM)
+
+$(COSIM): bench/cal_host.sv logic/dr_calctl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s cal_host -Pcal_host.HOLDOFF=$(HOLDOFF) -o $@ bench/cal_host.sv logic/dr_calctl.sv
