@@ -33,6 +33,7 @@ cw_vgfb vgfb vss0 800f
 cw_rseln rseln vss0 800f
 cw_rel rel vss0 800f
 
+* calibration idle in every channel: vcal on vrefb, cal on the channel's vss
 * channels 1 to 7 take 500 pC at t1 and channel 8 rests; all take 100 pC at t2
 xpin1 plane pad1 vterm1 vterm_pin
 vsig1 src1 pad1 pwl(0 0 {t1} 0 {t1+6n} {-qbusy*8e9} {t1+25n} 0 {t2} 0 {t2+6n} {-qall*8e9} {t2+25n} 0)
@@ -42,7 +43,7 @@ fq1 0 q1 vsense1 1
 cq1 q1 0 1p
 rq1 q1 0 1g
 cpad1 in1 vss1 1.5p
-xch1 in1 vterm1 vref x1_1 x16_1 vrefb vgfb ish1 rseln rel vbn1 vdd1 vss1 dr_channel
+xch1 in1 vterm1 vref x1_1 x16_1 vrefb vgfb ish1 rseln rel vbn1 vrefb vss1 vdd1 vss1 dr_channel
 cw_ish1 ish1 vss0 200f
 cw_vbn1 vbn1 vss0 200f
 cx1_1 x1_1 0 5p
@@ -55,7 +56,7 @@ fq2 0 q2 vsense2 1
 cq2 q2 0 1p
 rq2 q2 0 1g
 cpad2 in2 vss2 1.5p
-xch2 in2 vterm2 vref x1_2 x16_2 vrefb vgfb ish2 rseln rel vbn2 vdd2 vss2 dr_channel
+xch2 in2 vterm2 vref x1_2 x16_2 vrefb vgfb ish2 rseln rel vbn2 vrefb vss2 vdd2 vss2 dr_channel
 cw_ish2 ish2 vss0 200f
 cw_vbn2 vbn2 vss0 200f
 cx1_2 x1_2 0 5p
@@ -68,7 +69,7 @@ fq3 0 q3 vsense3 1
 cq3 q3 0 1p
 rq3 q3 0 1g
 cpad3 in3 vss3 1.5p
-xch3 in3 vterm3 vref x1_3 x16_3 vrefb vgfb ish3 rseln rel vbn3 vdd3 vss3 dr_channel
+xch3 in3 vterm3 vref x1_3 x16_3 vrefb vgfb ish3 rseln rel vbn3 vrefb vss3 vdd3 vss3 dr_channel
 cw_ish3 ish3 vss0 200f
 cw_vbn3 vbn3 vss0 200f
 cx1_3 x1_3 0 5p
@@ -81,7 +82,7 @@ fq4 0 q4 vsense4 1
 cq4 q4 0 1p
 rq4 q4 0 1g
 cpad4 in4 vss4 1.5p
-xch4 in4 vterm4 vref x1_4 x16_4 vrefb vgfb ish4 rseln rel vbn4 vdd4 vss4 dr_channel
+xch4 in4 vterm4 vref x1_4 x16_4 vrefb vgfb ish4 rseln rel vbn4 vrefb vss4 vdd4 vss4 dr_channel
 cw_ish4 ish4 vss0 200f
 cw_vbn4 vbn4 vss0 200f
 cx1_4 x1_4 0 5p
@@ -94,7 +95,7 @@ fq5 0 q5 vsense5 1
 cq5 q5 0 1p
 rq5 q5 0 1g
 cpad5 in5 vss5 1.5p
-xch5 in5 vterm5 vref x1_5 x16_5 vrefb vgfb ish5 rseln rel vbn5 vdd5 vss5 dr_channel
+xch5 in5 vterm5 vref x1_5 x16_5 vrefb vgfb ish5 rseln rel vbn5 vrefb vss5 vdd5 vss5 dr_channel
 cw_ish5 ish5 vss0 200f
 cw_vbn5 vbn5 vss0 200f
 cx1_5 x1_5 0 5p
@@ -107,7 +108,7 @@ fq6 0 q6 vsense6 1
 cq6 q6 0 1p
 rq6 q6 0 1g
 cpad6 in6 vss6 1.5p
-xch6 in6 vterm6 vref x1_6 x16_6 vrefb vgfb ish6 rseln rel vbn6 vdd6 vss6 dr_channel
+xch6 in6 vterm6 vref x1_6 x16_6 vrefb vgfb ish6 rseln rel vbn6 vrefb vss6 vdd6 vss6 dr_channel
 cw_ish6 ish6 vss0 200f
 cw_vbn6 vbn6 vss0 200f
 cx1_6 x1_6 0 5p
@@ -120,7 +121,7 @@ fq7 0 q7 vsense7 1
 cq7 q7 0 1p
 rq7 q7 0 1g
 cpad7 in7 vss7 1.5p
-xch7 in7 vterm7 vref x1_7 x16_7 vrefb vgfb ish7 rseln rel vbn7 vdd7 vss7 dr_channel
+xch7 in7 vterm7 vref x1_7 x16_7 vrefb vgfb ish7 rseln rel vbn7 vrefb vss7 vdd7 vss7 dr_channel
 cw_ish7 ish7 vss0 200f
 cw_vbn7 vbn7 vss0 200f
 cx1_7 x1_7 0 5p
@@ -133,7 +134,7 @@ fq8 0 q8 vsense8 1
 cq8 q8 0 1p
 rq8 q8 0 1g
 cpad8 in8 vss8 1.5p
-xch8 in8 vterm8 vref x1_8 x16_8 vrefb vgfb ish8 rseln rel vbn8 vdd8 vss8 dr_channel
+xch8 in8 vterm8 vref x1_8 x16_8 vrefb vgfb ish8 rseln rel vbn8 vrefb vss8 vdd8 vss8 dr_channel
 cw_ish8 ish8 vss0 200f
 cw_vbn8 vbn8 vss0 200f
 cx1_8 x1_8 0 5p

@@ -14,6 +14,8 @@ xterm in vterm rseln vdd 0 dr_term
 xcore in sum vint vintf vref vrefb vgfb ish rseln vbn vdd 0 vterm vcg vcgf dr_intcore
 xx1 vint x1 x1f vrefb vbn vdd 0 dr_x1
 xx16 vint x16 x16f vrefb rel vbn vdd 0 vterm dr_x16
+* calibration idle: vcal on vrefb, cal low
+xcal sum vrefb 0 vrefb vdd 0 dr_cal
 
 * probes: vp from the driving side to the sensing side, ip into the driving side
 vpint vintf vint dc 0 ac 0

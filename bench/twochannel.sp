@@ -15,8 +15,9 @@ cw_isha isha 0 200f
 cw_ishb ishb 0 400f
 cw_vbna vbna 0 200f
 cw_vbnb vbnb 0 400f
-xcha ina vterma vref x1a x16a vrefb vgfb isha rseln rel vbna vdd 0 dr_channel
-xchb inb vtermb vref x1b x16b vrefb vgfb ishb rseln rel vbnb vdd 0 dr_channel
+* calibration idle: vcal on vrefb, cal low
+xcha ina vterma vref x1a x16a vrefb vgfb isha rseln rel vbna vrefb 0 vdd 0 dr_channel
+xchb inb vtermb vref x1b x16b vrefb vgfb ishb rseln rel vbnb vrefb 0 vdd 0 dr_channel
 cpada ina 0 1.5p
 cpadb inb 0 1.5p
 cx1a x1a 0 5p
