@@ -14,7 +14,7 @@ temp = 27
 params = { vref = 2.35 }
 
 [library]
-cells = ["dr_term", "dr_intcore", "dr_intamp", "dr_outamp", "dr_bias"]
+cells = ["dr_term", "dr_intcore", "dr_intamp", "dr_outamp", "dr_bias", "dr_cal"]
 schematic = "cells/{cell}.spice"
 
 [[bench]]
