@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORE_NETLIST := build/extracted/dr_intcore_merged.spice
 
-test: pytest $(CORE_NETLIST) signoff
+test: pytest $(CORE_NETLIST) $(COSIM) signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
