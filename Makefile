@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff run plots crossings layout schematic model logic flow cosim
+.PHONY: test pytest signoff run plots crossings layout schematic model logic flow cosim calibration
 
 CORE_NETLIST := build/extracted/dr_intcore_merged.spice
 
@@ -73,3 +73,9 @@ cosim: $(COSIM)
 $(COSIM): bench/cal_host.sv logic/dr_calctl.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s cal_host -Pcal_host.HOLDOFF=$(HOLDOFF) -o $@ bench/cal_host.sv logic/dr_calctl.sv
+
+# the calibration's records too long for CI, outside it (doc/calibration.rst): the code-0
+# pedestal and the channel-to-channel spread over mismatch samples, and both supply orders
+calibration: $(CORE_NETLIST) $(COSIM)
+	mkdir -p build
+	signoff sim signoff/calibration/dualrange.toml calpulse calorder --out build/calibration | tee build/calibration.log

@@ -4,7 +4,7 @@ dualrange calorder: the level shifters' outputs through both supply orders, the 
 * CAL (3.3 V side) over the whole run, against 0.3 V. The channel is left out but for CAL's load;
 * the DAC holds the VCCD-good detector.
 .include chip.spice
-.param tvdd={order*1m} tvccd={(1-order)*1m} trel={1m+10u+50u}
+.param tvdd={2u+order*1m} tvccd={2u+(1-order)*1m} trel={1m+2u+10u+50u}
 
 vsup vdd 0 pwl(0 0 {tvdd} 0 {tvdd+10u} {vdd})
 vvccd vccd 0 pwl(0 0 {tvccd} 0 {tvccd+10u} {vccd})
@@ -19,15 +19,15 @@ vwr wr 0 0
 * the logic in co-simulation, as in calboard.spice
 vclkctl clkctl 0 1
 aclk clkctl dclk clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0)
+.model clock d_osc(cntl_array=[0 0.5 1] freq_array=[1 1 10e6] duty_cycle=0.5 init_phase=0)
 .include calvalue.spice
 ain [rstn trig wr] [drstn dtrig dwr] logicin
-.model logicin adc_bridge(in_low=0.9 in_high=0.9)
+.model logicin adc_bridge(in_low={vccd/2} in_high={vccd/2})
 ahost [dclk drstn dtrig dwr dv15 dv14 dv13 dv12 dv11 dv10 dv9 dv8 dv7 dv6 dv5 dv4 dv3 dv2 dv1 dv0]
 + [dd5 dd4 dd3 dd2 dd1 dd0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy dsdo] host
-.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"]
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"] irreversible=1
 aout [dd5 dd4 dd3 dd2 dd1 dd0 dc0] [l5 l4 l3 l2 l1 l0 lcal] logicout
-.model logicout dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
+.model logicout dac_bridge(out_low=0 out_high={vccd} t_rise=2n t_fall=2n)
 xb0 l0 0 0 vccd vccd a0 sky130_fd_sc_hd__buf_2
 xb1 l1 0 0 vccd vccd a1 sky130_fd_sc_hd__buf_2
 xb2 l2 0 0 vccd vccd a2 sky130_fd_sc_hd__buf_2

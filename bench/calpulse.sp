@@ -7,10 +7,10 @@ dualrange calpulse: the channel's answer to one calibration pulse at a code, the
 * the logic's hold-off and the SPI write, and a margin, before the trigger
 .param holdoff=80u ttrig={20u+14u+holdoff+5u}
 
-vsup vdd 0 pwl(0 0 10u {vdd})
-vboard refb 0 pwl(0 0 {10u*(vref+0.2)/vdd} {vref})
-vvccd vccd 0 pwl(0 0 10u {vccd})
-vrstn rstn 0 pwl(0 0 14u 0 14.01u 1.8)
+vsup vdd 0 pwl(0 0 2u 0 12u {vdd})
+vboard refb 0 pwl(0 0 2u 0 {2u+10u*(vref+0.2)/vdd} {vref})
+vvccd vccd 0 pwl(0 0 2u 0 12u {vccd})
+vrstn rstn 0 pwl(0 0 16u 0 16.01u 1.8)
 vwr wr 0 pwl(0 0 20u 0 20.01u 1.8)
 vtrig trig 0 pwl(0 0 {ttrig} 0 {ttrig+10n} 1.8 {ttrig+1u} 1.8 {ttrig+1.01u} 0)
 

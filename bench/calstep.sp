@@ -8,24 +8,24 @@ dualrange calstep: a write from code 0 to 32 and the first trigger that the logi
 .param val={256+64+32}
 .param twr=20u
 
-vsup vdd 0 pwl(0 0 10u {vdd})
-vvccd vccd 0 pwl(0 0 10u {vccd})
-vrstn rstn 0 pwl(0 0 14u 0 14.01u 1.8)
+vsup vdd 0 pwl(0 0 2u 0 12u {vdd})
+vvccd vccd 0 pwl(0 0 2u 0 12u {vccd})
+vrstn rstn 0 pwl(0 0 16u 0 16.01u 1.8)
 vwr wr 0 pwl(0 0 {twr} 0 {twr+10n} 1.8)
 vtrig trig 0 pulse(0 1.8 {twr+14u} 10n 10n 1u 2u)
 
 * the logic in co-simulation, as in calboard.spice
 vclkctl clkctl 0 1
 aclk clkctl dclk clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0)
+.model clock d_osc(cntl_array=[0 0.5 1] freq_array=[1 1 10e6] duty_cycle=0.5 init_phase=0)
 .include calvalue.spice
 ain [rstn trig wr] [drstn dtrig dwr] logicin
-.model logicin adc_bridge(in_low=0.9 in_high=0.9)
+.model logicin adc_bridge(in_low={vccd/2} in_high={vccd/2})
 ahost [dclk drstn dtrig dwr dv15 dv14 dv13 dv12 dv11 dv10 dv9 dv8 dv7 dv6 dv5 dv4 dv3 dv2 dv1 dv0]
 + [dd5 dd4 dd3 dd2 dd1 dd0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy dsdo] host
-.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"]
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"] irreversible=1
 aout [dd5 dd4 dd3 dd2 dd1 dd0 dc0] [l5 l4 l3 l2 l1 l0 lcal] logicout
-.model logicout dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
+.model logicout dac_bridge(out_low=0 out_high={vccd} t_rise=2n t_fall=2n)
 
 .subckt step_board vdd vccd refb l0 l1 l2 l3 l4 l5 lcal x1 x16
 .include reference.spice
@@ -43,10 +43,10 @@ xbc lcal 0 0 vccd vccd acal sky130_fd_sc_hd__buf_2
 xtop in vterm vref rext x1 x16 vccd a0 a1 a2 a3 a4 a5 acal vdd 0 dr_top
 .ends step_board
 
-vboarda refa 0 pwl(0 0 {10u*(vref+0.2)/vdd} {vref})
+vboarda refa 0 pwl(0 0 2u 0 {2u+10u*(vref+0.2)/vdd} {vref})
 xa vdd vccd refa l0 l1 l2 l3 l4 l5 lcal x1a x16a step_board
 * B's code from constant levels: 32 is bit 5 alone
-vboardb refb 0 pwl(0 0 {10u*(vref+0.2)/vdd} {vref})
+vboardb refb 0 pwl(0 0 2u 0 {2u+10u*(vref+0.2)/vdd} {vref})
 xb vdd vccd refb 0 0 0 0 0 vccd lcal x1b x16b step_board
 
 .tran 0.5n {twr+14u+90u+2u} 0 20n uic

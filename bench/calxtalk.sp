@@ -10,25 +10,25 @@ xpinb plane padb vtermb vterm_pin
 .param val={256+64+63}
 .param holdoff=80u twr=40u ttrig={twr+14u+holdoff+5u}
 
-vsup vdd 0 pwl(0 0 10u {vdd})
-vboard refb 0 pwl(0 0 {10u*(vref+0.2)/vdd} {vref})
-vvccd vccd 0 pwl(0 0 10u {vccd})
-vrstn rstn 0 pwl(0 0 14u 0 14.01u 1.8)
+vsup vdd 0 pwl(0 0 2u 0 12u {vdd})
+vboard refb 0 pwl(0 0 2u 0 {2u+10u*(vref+0.2)/vdd} {vref})
+vvccd vccd 0 pwl(0 0 2u 0 12u {vccd})
+vrstn rstn 0 pwl(0 0 16u 0 16.01u 1.8)
 vwr wr 0 pwl(0 0 {twr} 0 {twr+10n} 1.8)
 vtrig trig 0 pwl(0 0 {ttrig} 0 {ttrig+10n} 1.8 {ttrig+1u} 1.8 {ttrig+1.01u} 0)
 
 * the logic in co-simulation, as in calboard.spice
 vclkctl clkctl 0 1
 aclk clkctl dclk clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0)
+.model clock d_osc(cntl_array=[0 0.5 1] freq_array=[1 1 10e6] duty_cycle=0.5 init_phase=0)
 .include calvalue.spice
 ain [rstn trig wr] [drstn dtrig dwr] logicin
-.model logicin adc_bridge(in_low=0.9 in_high=0.9)
+.model logicin adc_bridge(in_low={vccd/2} in_high={vccd/2})
 ahost [dclk drstn dtrig dwr dv15 dv14 dv13 dv12 dv11 dv10 dv9 dv8 dv7 dv6 dv5 dv4 dv3 dv2 dv1 dv0]
 + [dd5 dd4 dd3 dd2 dd1 dd0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy dsdo] host
-.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"]
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"] irreversible=1
 aout [dd5 dd4 dd3 dd2 dd1 dd0 dc0 dc1] [l5 l4 l3 l2 l1 l0 lcala lcalb] logicout
-.model logicout dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)
+.model logicout dac_bridge(out_low=0 out_high={vccd} t_rise=2n t_fall=2n)
 xb0 l0 0 0 vccd vccd a0 sky130_fd_sc_hd__buf_2
 xb1 l1 0 0 vccd vccd a1 sky130_fd_sc_hd__buf_2
 xb2 l2 0 0 vccd vccd a2 sky130_fd_sc_hd__buf_2
