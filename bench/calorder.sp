@@ -10,7 +10,6 @@ vsup vdd 0 pwl(0 0 {tvdd} 0 {tvdd+10u} {vdd})
 vvccd vccd 0 pwl(0 0 {tvccd} 0 {tvccd+10u} {vccd})
 vboard refb 0 pwl(0 0 {tvdd} 0 {tvdd+10u*(vref+0.2)/vdd} {vref})
 .include reference.spice
-rext rext 0 20k
 vrstn rstn 0 pwl(0 0 {trel} 0 {trel+10n} 1.8)
 vtrig trig 0 0
 vwr wr 0 0
@@ -37,7 +36,7 @@ xb5 l5 0 0 vccd vccd a5 sky130_fd_sc_hd__buf_2
 xbc lcal 0 0 vccd vccd acal sky130_fd_sc_hd__buf_2
 
 * dr_top's bias, DAC, level shifters and one channel's dr_cal
-xbias rext vref vrefb vgfb 0 0 0 0 0 0 0 0 rseln rel vdd vdd vdd vdd vdd vdd vdd vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
+xbias rext vref vrefb vgfb 0 0 0 0 0 0 0 0 rseln rel vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vrefb vgr vgr vgsh vgsh vgfb dr_bias
 xdac d0 d1 d2 d3 d4 d5 vcal vrefb vccd en vdd 0 dr_caldac
 xls0 a0 d0 d0b en vccd vdd 0 dr_lshift
 xls1 a1 d1 d1b en vccd vdd 0 dr_lshift

@@ -66,7 +66,6 @@ cx16b x16b 0 5p
 * both channels rest on their cables
 rsrca ina pada 50
 rsrcb inb padb 50
-rext rext 0 20k
 
 .tran 0.5n {ttrig+6u} 0 20n uic
 .control

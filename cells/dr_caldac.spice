@@ -347,7 +347,9 @@ XTP5_0_0 VCAL DT5 A5_0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.1
 XTN5_0_1 VCAL DT5 A5_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP5_0_1 VCAL DB5 A5_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* decoupling, 84 pF: tau_cal about 9 us at code 32; eight 3.5 pF returns move it 0.25 x dV
+* decoupling, 22 pF: with eight channels' ccal on vcal, tau_cal about 5 us at code 32; small so
+* that the hold-off (ten tau_cal) stays short. eight 3.5 pF returns move vcal 0.56 x dv at a
+* pulse's end, settled to 0.002 lsb by the hold-off
 XC0 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -360,40 +362,6 @@ XC8 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC9 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC10 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC11 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC12 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC13 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC14 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC15 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC16 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC17 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC18 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC19 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC20 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC21 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC22 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC23 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC24 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC25 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC26 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC27 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC28 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC29 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC30 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC31 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC32 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC33 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC34 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC35 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC36 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC37 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC38 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC39 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC40 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC41 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC42 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC43 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC44 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC45 VCAL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vccd detector
 XG VCCD VREFB EN VDD VSS dr_caldac_vgood

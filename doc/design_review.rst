@@ -474,3 +474,131 @@ that covers it:
        channel's VTERM (a pin of the core). The VDD path is left; indirect
        compensation was tried and not built (doc/failures.rst).
      - eight_crosstalk, in signoff/pending
+
+The calibration path
+--------------------
+
+The plan's calibration path (a 6-bit DAC on VREFB shared by the channels, a
+3.5 pF capacitor a channel switched onto SUM, level shifters from the 1.8 V
+logic) came with five findings of its own review, K1 to K5, which the build
+carries:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 33 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - A trigger soon after a code change finds VCAL unsettled: 0 to 32 steps
+       VCAL 1.18 V, and 1 us later the pulse carries about 3 codes.
+     - high
+     - The logic restarts a hold-off on every code change, at reset and after
+       every pulse, and keeps busy high throughout; the hold-off is ten
+       tau_cal (R2 below).
+     - logic bench (triggers after a write, during a pulse, after reset);
+       cal_step at ss_cold, which prints tau_cal
+   * - K2
+     - A burst of calibration pulses lowers X16's AC-coupled baseline.
+     - medium
+     - A minimum cycle of 0.8 ms in the logic.
+     - logic bench; cal_burst (model, ss_cold)
+   * - K3
+     - A 2 mV pedestal cannot hold against the offsets at code 0.
+     - medium
+     - Pedestal judged over ten samples at tt and ss_cold within 3 mV at X16;
+       dummies on both sides of S_sum; subtracted in use.
+     - cal_pedestal (make calibration)
+   * - K4
+     - Level shifters come up in either state while VCCD is absent.
+     - medium
+     - A VCCD-good detector in the VDD domain holds every level shifter's
+       output low until VCCD has been good for about 20 us.
+     - cal_order (make calibration), both orders at ss_cold, ss_hot, ff_cold
+   * - K5
+     - The charge a code is below the plan's first budget.
+     - low
+     - The rows are set from the channel's own figures (R6).
+     - cal_x1_code*, cal_x16_code*, cal_ratio; cal_model_agreement
+
+One change was put to a second reviewer who had no part in it, with the
+specification and the revised plan only: hanging the DAC's string from VREF,
+so that the code-0 pedestal no longer carries the VREFB buffer's offset. Its
+findings, worked by hand:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 33 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With the string on VREF, every code change draws the DAC's charge
+       through the VREF pin's 10 ohm: a step from 63 to 0 moves 258 pC, and
+       the integrators turn the 2.6 nV s on VREF into about 7.7 pC each.
+     - critical
+     - The change was withdrawn before it was built: the string stays on
+       VREFB, whose buffer takes the charge. The pedestal is held instead by
+       a lower offset in the VREFB buffer (doc/failures.rst).
+     - cal_xtalk_code (idle channel while the code changes from 0 to 63);
+       cal_pedestal
+   * - R2
+     - Seven tau_cal leave no margin against the 0.1 % row, and the idle
+       capacitors of eight channels on VCAL lengthen tau_cal.
+     - major
+     - The hold-off is ten tau_cal measured at ss_cold with eight channels'
+       capacitors on VCAL; VCAL's decoupling was cut from 84 to 22 pF so that
+       the hold-off stays short.
+     - cal_step at ss_cold (seven idle capacitors on VCAL)
+   * - R3
+     - At the measured charge a code, code 43 lies near x16's top.
+     - major
+     - Codes 14 and 43 kept; X16 at code 43 is held within 10 % of its
+       per-code figure at every corner, so a clipped read fails.
+     - cal_x16_code43, cal_ratio
+   * - R4
+     - The detector watches VCCD, not the logic's reset; flops not yet reset
+       could fire CAL once VCCD is good.
+     - major
+     - Not built: the logic's reset is asynchronous and the board must hold
+       RST_N low while VCCD rises (datasheet, "Calibration"); the detector's
+       20 us delay covers the reset's release. A level-shifted RST_N into the
+       detector is left for the chip's top level.
+     - cal_order with RST_N held until both supplies are up
+   * - R5
+     - The dummies cancel S_sum's charge at code 0 only.
+     - medium
+     - The per-code figures are held at three codes, so a code-dependent
+       charge shows as a spread between them.
+     - cal_x1_code14/43/63
+   * - R6
+     - The per-code budget was re-centred on one typical run.
+     - medium
+     - The per-code rows hold at every corner; the model carries the
+       capacitor and its switch from a block run at each corner.
+     - calcode at four corners; cal_model_agreement
+   * - R7
+     - X16 clips above about code 40, which a code-63 burst does not show.
+     - medium
+     - Not built: the burst is judged by the model only, which takes X16 as
+       linear; X16's recovery from a clipped calibration pulse is not shown.
+     - cal_burst (model), with this limit in the datasheet
+   * - R8
+     - The ratio cannot be read to 1 % from a 10-bit X1 at two codes.
+     - medium
+     - A system matter: the datasheet advises fitting every code from 1 to
+       36. The rows read the ratio in analog.
+     - datasheet, "Calibration"
+   * - R9
+     - No register pattern is read back over SDO in the ngspice run.
+     - medium
+     - Read-back is checked by the logic's self-checking bench in Icarus;
+       the ngspice runs write only. The logic's planted fault
+       (holdoff_no_restart) is caught by the logic bench.
+     - logic bench; [[fault]] holdoff_no_restart
