@@ -34,20 +34,21 @@ xl9 a9 y9 yb9 en vccdq vddq 0 dr_lshift
 cy9 y9 0 200f
 .ends ls_board
 
-* order a: vdd first; vccd 1 ms later on a 1 ms ramp (the detector's rising trip), held, then
-* down over 1 ms (its falling trip). The logic's reset is taken as released at 2.1 ms, 100 us
-* after vccd is up; a kit cell steps the ninth shifter's input at 2.15 and 2.17 ms.
-vdda vdda 0 pwl(0 0 100u {vdd})
-vrefa refa 0 pwl(0 0 {100u*(vref+0.2)/vdd} {vref})
+* order a: vdd first on a 10 us ramp (the fastest couples most through the junctions); vccd
+* 1 ms later on a 1 ms ramp (the detector's rising trip), held, then down over 1 ms (its falling
+* trip). The logic's reset is taken as released at 2.1 ms, 100 us after vccd is up; a kit cell
+* steps the ninth shifter's input at 2.15 and 2.17 ms.
+vdda vdda 0 pwl(0 0 10u {vdd})
+vrefa refa 0 pwl(0 0 {10u*(vref+0.2)/vdd} {vref})
 vccda vccda 0 pwl(0 0 1m 0 2m {vccd} 2.3m {vccd} 3.3m 0)
 vpa pa 0 pwl(0 0 2.15m 0 2.15m 0 {2.15m+0.1n} {vccd} 2.17m {vccd} {2.17m+0.1n} 0)
 xa vdda vccda refa pa ena ay1 ay2 ay3 ay4 ay5 ay6 ay7 ay8 a9a y9a ls_board
 
-* order b: vccd first, vdd 1 ms later with the board reference; reset taken as released at
-* 1.2 ms, 100 us after vdd is up
+* order b: vccd first, vdd 1 ms later on a 1 ms ramp with the board reference; reset taken as
+* released at 2.1 ms, 100 us after vdd is up
 vccdb vccdb 0 pwl(0 0 100u {vccd})
-vddb vddb 0 pwl(0 0 1m 0 1.1m {vdd})
-vrefb refbb 0 pwl(0 0 1m 0 {1m+100u*(vref+0.2)/vdd} {vref})
+vddb vddb 0 pwl(0 0 1m 0 2m {vdd})
+vrefb refbb 0 pwl(0 0 1m 0 {1m+1m*(vref+0.2)/vdd} {vref})
 xb vddb vccdb refbb 0 enb by1 by2 by3 by4 by5 by6 by7 by8 a9b y9b ls_board
 
 * the level shifters' rail nodes ring under the trapezoidal rule and stall the step
@@ -69,7 +70,7 @@ foreach k 1 2 3 4 5 6 7 8
   if yk > ymax_a_v
     let ymax_a_v = yk
   end
-  meas tran yk max v(by$k) from=0 to=1.2m
+  meas tran yk max v(by$k) from=0 to=2.1m
   if yk > ymax_b_v
     let ymax_b_v = yk
   end

@@ -22,5 +22,5 @@ XBN YB Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XBP YB Q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XYN Y YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XYP Y YB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 30 fF, holds y low on a fast vdd ramp
+XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 70 fF against its load's pmos gates on a fast vdd ramp
 .ends dr_lshift
