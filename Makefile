@@ -64,18 +64,18 @@ flow:
 	logic/run_flow.sh
 	$(PYTHON) logic/flow_report.py build/flow
 
-# dr_calctl with an spi host, compiled for d_cosim (simulation="ivlng") in the analog benches;
-# HOLDOFF in clocks, 7 tau_cal (make -B cosim HOLDOFF=N after a change)
-HOLDOFF ?= 700
+# dr_calctl with an spi host, compiled for d_cosim (simulation="ivlng") in the analog benches
 COSIM := build/logic/cal_host.vvp
 cosim: $(COSIM)
 
 $(COSIM): bench/cal_host.sv logic/dr_calctl.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -s cal_host -Pcal_host.HOLDOFF=$(HOLDOFF) -o $@ bench/cal_host.sv logic/dr_calctl.sv
+	iverilog -g2012 -s cal_host -o $@ bench/cal_host.sv logic/dr_calctl.sv
 
 # the calibration's records too long for CI, outside it (doc/calibration.rst): the code-0
-# pedestal and the channel-to-channel spread over mismatch samples, and both supply orders
+# pedestal and the channel-to-channel spread over mismatch samples, and both supply orders;
+# CALIBRATION_BENCHES="caldac lshift" adds the DAC's and the level shifters' own benches
+CALIBRATION_BENCHES ?=
 calibration: $(CORE_NETLIST) $(COSIM)
 	mkdir -p build
-	signoff sim signoff/calibration/dualrange.toml calpulse calorder --out build/calibration | tee build/calibration.log
+	signoff sim signoff/calibration/dualrange.toml calpulse calorder calstep $(CALIBRATION_BENCHES) --out build/calibration | tee build/calibration.log

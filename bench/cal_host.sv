@@ -2,9 +2,7 @@
 
 // dr_calctl with an spi host, for d_cosim: a rising edge of wr writes val over spi
 // (mode 0, sclk = clk/8, 150 clocks a write); a wr edge during a write is ignored
-module cal_host #(
-  parameter int HOLDOFF = 700
-) (
+module cal_host (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        trig,
@@ -18,7 +16,7 @@ module cal_host #(
 
   logic sclk, sdi, csb;
 
-  dr_calctl #(.HOLDOFF(HOLDOFF)) ctl (
+  dr_calctl ctl (
     .clk, .rst_n, .sclk, .sdi, .csb, .sdo, .trig, .dac, .cal, .busy);
 
   // frame: csb low at t = 0, bit i set at 8 + 8i, sclk high from 12 + 8i, csb high at 140

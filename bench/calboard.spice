@@ -9,22 +9,9 @@ cpad in 0 1.5p
 cx1 x1 0 5p
 cx16 x16 0 5p
 
-* the 10 MHz clock, digital (no analog breakpoints), running from the start: the supplies
-* ramp from 2 us, so that the co-simulated logic, which can't step back in time, never sees the
-* analog solver reject a step at the start
-vclkctl clkctl 0 1
-aclk clkctl dclk clock
-.model clock d_osc(cntl_array=[0 0.5 1] freq_array=[1 1 10e6] duty_cycle=0.5 init_phase=0)
-
-* the value's bits, each a level read by the logic
-.include calvalue.spice
-ain [rstn trig wr] [drstn dtrig dwr] logicin
-.model logicin adc_bridge(in_low={vccd/2} in_high={vccd/2})
-ahost [dclk drstn dtrig dwr dv15 dv14 dv13 dv12 dv11 dv10 dv9 dv8 dv7 dv6 dv5 dv4 dv3 dv2 dv1 dv0]
-+ [dd5 dd4 dd3 dd2 dd1 dd0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy dsdo] host
-.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"] irreversible=1
+.include calhost.spice
 * the logic's outputs at its cells' input level, then its kit buffers on VCCD
-aout [dd5 dd4 dd3 dd2 dd1 dd0 dc0 dbusy] [l5 l4 l3 l2 l1 l0 lcal busy] logicout
+aout [ed5 ed4 ed3 ed2 ed1 ed0 ec0 ebusy] [l5 l4 l3 l2 l1 l0 lcal busy] logicout
 .model logicout dac_bridge(out_low=0 out_high={vccd} t_rise=2n t_fall=2n)
 xb0 l0 0 0 vccd vccd a0 sky130_fd_sc_hd__buf_2
 xb1 l1 0 0 vccd vccd a1 sky130_fd_sc_hd__buf_2

@@ -15,17 +15,8 @@ vtrig trig 0 0
 vwr wr 0 0
 .param val=0
 
-* the logic in co-simulation, as in calboard.spice
-vclkctl clkctl 0 1
-aclk clkctl dclk clock
-.model clock d_osc(cntl_array=[0 0.5 1] freq_array=[1 1 10e6] duty_cycle=0.5 init_phase=0)
-.include calvalue.spice
-ain [rstn trig wr] [drstn dtrig dwr] logicin
-.model logicin adc_bridge(in_low={vccd/2} in_high={vccd/2})
-ahost [dclk drstn dtrig dwr dv15 dv14 dv13 dv12 dv11 dv10 dv9 dv8 dv7 dv6 dv5 dv4 dv3 dv2 dv1 dv0]
-+ [dd5 dd4 dd3 dd2 dd1 dd0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy dsdo] host
-.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"] irreversible=1
-aout [dd5 dd4 dd3 dd2 dd1 dd0 dc0] [l5 l4 l3 l2 l1 l0 lcal] logicout
+.include calhost.spice
+aout [ed5 ed4 ed3 ed2 ed1 ed0 ec0] [l5 l4 l3 l2 l1 l0 lcal] logicout
 .model logicout dac_bridge(out_low=0 out_high={vccd} t_rise=2n t_fall=2n)
 xb0 l0 0 0 vccd vccd a0 sky130_fd_sc_hd__buf_2
 xb1 l1 0 0 vccd vccd a1 sky130_fd_sc_hd__buf_2
@@ -48,6 +39,7 @@ xlsc acal cal calb en vccd vdd 0 dr_lshift
 * CAL's load in the channel: dr_cal's first inverter and the line to it
 ccal cal 0 120f
 
+.option method=gear
 .tran 10n {trel+20u} 0 100n uic
 .control
 run

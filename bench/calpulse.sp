@@ -1,10 +1,10 @@
 dualrange calpulse: the channel's answer to one calibration pulse at a code, the logic acting
-* the row or the command bench gives .param code. The supplies ramp from zero, the logic leaves
-* reset at 14 us and writes {code} (channel 0 unmasked, width 1: 3.2 us) over SPI from 20 us; the
-* trigger comes after the write's hold-off. X1 and X16 are read 300 ns after CAL rises.
+* the row or the command bench gives .param code. The supplies ramp from 2 us, the logic leaves
+* reset at 16 us and writes the code (channel 0 unmasked, width 1: 3.2 us) over SPI from 20 us;
+* the trigger comes after the write's hold-off. X1 and X16 are read 300 ns after CAL rises.
 .include calboard.spice
 .param val={256+64+code}
-* the logic's hold-off and the SPI write, and a margin, before the trigger
+* the SPI write, the logic's hold-off (800 clocks) and a margin before the trigger
 .param holdoff=80u ttrig={20u+14u+holdoff+5u}
 
 vsup vdd 0 pwl(0 0 2u 0 12u {vdd})

@@ -3,10 +3,11 @@ dualrange calstep: a write from code 0 to 32 and the first trigger that the logi
 * takes the first one after its hold-off. Channel B, a second chip on the same board, holds code 32
 * on its DAC from power-up (VCAL settled long before) and takes its CAL from the same logic output,
 * so both pulses start together. Each chip is dr_top's blocks with the seven other channels'
-* calibration capacitors idle on its VCAL, which they slow. X1 of A against X1 of B is the error of the first accepted pulse;
-* tau_cal is the time VCAL of A takes to cover 63.2 % of its step toward B's.
+* calibration capacitors idle on its VCAL, which they slow. The pulse is 12.8 us long (width 3) and
+* outlasts the run. X1 of A against X1 of B is the error of the first accepted pulse;
+* tau_cal is read from VCAL of A against B's, 5 and 10 us after the code lands.
 .include chip.spice
-.param val={256+64+32}
+.param val={256+192+32}
 .param twr=20u
 
 vsup vdd 0 pwl(0 0 2u 0 12u {vdd})
@@ -15,17 +16,8 @@ vrstn rstn 0 pwl(0 0 16u 0 16.01u 1.8)
 vwr wr 0 pwl(0 0 {twr} 0 {twr+10n} 1.8)
 vtrig trig 0 pulse(0 1.8 {twr+14u} 10n 10n 1u 2u)
 
-* the logic in co-simulation, as in calboard.spice
-vclkctl clkctl 0 1
-aclk clkctl dclk clock
-.model clock d_osc(cntl_array=[0 0.5 1] freq_array=[1 1 10e6] duty_cycle=0.5 init_phase=0)
-.include calvalue.spice
-ain [rstn trig wr] [drstn dtrig dwr] logicin
-.model logicin adc_bridge(in_low={vccd/2} in_high={vccd/2})
-ahost [dclk drstn dtrig dwr dv15 dv14 dv13 dv12 dv11 dv10 dv9 dv8 dv7 dv6 dv5 dv4 dv3 dv2 dv1 dv0]
-+ [dd5 dd4 dd3 dd2 dd1 dd0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy dsdo] host
-.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"] irreversible=1
-aout [dd5 dd4 dd3 dd2 dd1 dd0 dc0] [l5 l4 l3 l2 l1 l0 lcal] logicout
+.include calhost.spice
+aout [ed5 ed4 ed3 ed2 ed1 ed0 ec0] [l5 l4 l3 l2 l1 l0 lcal] logicout
 .model logicout dac_bridge(out_low=0 out_high={vccd} t_rise=2n t_fall=2n)
 
 .subckt step_board vdd vccd refb l0 l1 l2 l3 l4 l5 lcal x1 x16 vcal
@@ -89,10 +81,13 @@ meas tran x1b1 find v(x1b) at=$&tb
 meas tran vcal0 find v(vcala) at=$&tcode
 meas tran vcalb find v(vcalb) at=$&ta
 meas tran vcala find v(vcala) at=$&ta
-let vtau = vcal0 - 0.632*(vcal0 - vcalb)
-meas tran t63 when v(vcala)=$&vtau fall=1
+* tau_cal from VCAL's distance to the settled value 5 and 10 us after the code lands
+let t5 = tcode + 5e-6
+let t10 = tcode + 10e-6
+meas tran v5 find v(vcala) at=$&t5
+meas tran v10 find v(vcala) at=$&t10
 let step_error_pct = 100*((x1a0 - x1a1)/(x1b0 - x1b1) - 1)
-let tau_cal_us = (t63 - tcode)*1e6
+let tau_cal_us = 5/ln((v5 - vcalb)/(v10 - vcalb))
 let first_pulse_after_write_us = (tcal - tcode)*1e6
 let vcal_short_mv = (vcala - vcalb)*1e3
 print step_error_pct tau_cal_us first_pulse_after_write_us vcal_short_mv

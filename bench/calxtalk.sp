@@ -2,12 +2,11 @@ dualrange calxtalk: an idle channel's X16 while the code changes from 0 to 63, a
 * dr_top's calibration wiring with two channels on the bias and the DAC (the logic's cal[0] to
 * channel a, cal[1] to channel b). The logic writes code 63 with only channel a unmasked; channel
 * b stays idle throughout. Each figure is the largest move of X16b within 5 us of the event, from
-* its level just before.
+* its level just before. The pulse is 12.8 us long (width 3), so its end falls after the run: at a
+* pulse's end with two channels the co-simulated logic stops with a time reversal.
 .include chip.spice
-.include board_pins.spice
-xpina plane pada vterma vterm_pin
-xpinb plane padb vtermb vterm_pin
-.param val={256+64+63}
+.include reference.spice
+.param val={256+192+63}
 .param holdoff=80u twr=40u ttrig={twr+14u+holdoff+5u}
 
 vsup vdd 0 pwl(0 0 2u 0 12u {vdd})
@@ -17,17 +16,8 @@ vrstn rstn 0 pwl(0 0 16u 0 16.01u 1.8)
 vwr wr 0 pwl(0 0 {twr} 0 {twr+10n} 1.8)
 vtrig trig 0 pwl(0 0 {ttrig} 0 {ttrig+10n} 1.8 {ttrig+1u} 1.8 {ttrig+1.01u} 0)
 
-* the logic in co-simulation, as in calboard.spice
-vclkctl clkctl 0 1
-aclk clkctl dclk clock
-.model clock d_osc(cntl_array=[0 0.5 1] freq_array=[1 1 10e6] duty_cycle=0.5 init_phase=0)
-.include calvalue.spice
-ain [rstn trig wr] [drstn dtrig dwr] logicin
-.model logicin adc_bridge(in_low={vccd/2} in_high={vccd/2})
-ahost [dclk drstn dtrig dwr dv15 dv14 dv13 dv12 dv11 dv10 dv9 dv8 dv7 dv6 dv5 dv4 dv3 dv2 dv1 dv0]
-+ [dd5 dd4 dd3 dd2 dd1 dd0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy dsdo] host
-.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_host.vvp"] irreversible=1
-aout [dd5 dd4 dd3 dd2 dd1 dd0 dc0 dc1] [l5 l4 l3 l2 l1 l0 lcala lcalb] logicout
+.include calhost.spice
+aout [ed5 ed4 ed3 ed2 ed1 ed0 ec0 ec1] [l5 l4 l3 l2 l1 l0 lcala lcalb] logicout
 .model logicout dac_bridge(out_low=0 out_high={vccd} t_rise=2n t_fall=2n)
 xb0 l0 0 0 vccd vccd a0 sky130_fd_sc_hd__buf_2
 xb1 l1 0 0 vccd vccd a1 sky130_fd_sc_hd__buf_2
@@ -55,18 +45,21 @@ cw_ishb ishb 0 400f
 cw_vbna vbna 0 200f
 cw_vbnb vbnb 0 400f
 cw_vcal vcal 0 400f
-xcha ina vterma vref x1a x16a vrefb vgfb isha rseln rel vbna vcal cala vdd 0 dr_channel
-xchb inb vtermb vref x1b x16b vrefb vgfb ishb rseln rel vbnb vcal calb vdd 0 dr_channel
+xcha ina vterm vref x1a x16a vrefb vgfb isha rseln rel vbna vcal cala vdd 0 dr_channel
+xchb inb vterm vref x1b x16b vrefb vgfb ishb rseln rel vbnb vcal calb vdd 0 dr_channel
 cpada ina 0 1.5p
 cpadb inb 0 1.5p
 cx1a x1a 0 5p
 cx16a x16a 0 5p
 cx1b x1b 0 5p
 cx16b x16b 0 5p
-* both channels rest on their cables
-rsrca ina pada 50
-rsrcb inb padb 50
+* both channels rest on their cables, returned to the board's VTERM: the calibration's charge
+* enters at SUM, not through VTERM, and the pins' own filters (bench/board_pins.spice) would take
+* longer than the run to charge from a power-up
+rsrca ina vterm 50
+rsrcb inb vterm 50
 
+.option method=gear
 .tran 0.5n {ttrig+6u} 0 20n uic
 .control
 run

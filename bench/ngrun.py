@@ -76,24 +76,30 @@ def figures(log, names, where):
         raise RunError(f"{where}: a figure is not a number ({error})") from None
 
 
-def run_one(text, folder, name, names, minutes):
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
+def ngspice(path, minutes):
+    """Runs the deck at path in its folder and returns the log, kept beside it as NAME.log; any
+    error in the log, a non-zero exit or a time-out is a RunError."""
+    path = Path(path)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
                               timeout=minutes * 60)
     except FileNotFoundError:
         raise RunError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
-        raise RunError(f"{name}: ngspice ran past {minutes} minutes") from None
+        raise RunError(f"{path.stem}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
     path.with_suffix(".log").write_text(log)
     failed = FAILED.search(log)
     if done.returncode != 0 or failed:
         reason = failed.group(0).strip() if failed else f"exit code {done.returncode}"
-        raise RunError(f"{name}: ngspice failed ({reason}); see {path.with_suffix('.log')}")
-    return figures(log, names, path.with_suffix(".log"))
+        raise RunError(f"{path.stem}: ngspice failed ({reason}); see {path.with_suffix('.log')}")
+    return log
+
+
+def run_one(text, folder, name, names, minutes):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    return figures(ngspice(path, minutes), names, path.with_suffix(".log"))
 
 
 def run(runs, folder, names, minutes=30):

@@ -461,3 +461,74 @@ channel, Ccomp and VB16F's filter on VTERM, indirect compensation tried):
 104 to 184 mV before the capacitors moved to VTERM, 17.9 to 26.3 mV after
 (eight, extracted core). The path left is the on-chip VDD rail through the
 integrator's supply rejection.
+
+Calibration path
+----------------
+
+Code-0 pedestal carries the VREFB buffer's offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At code 0 the calibration capacitor carries Ccal (VSUM - VREFB), and X16 moves
+1.29 mV for every mV of it. Over ten mismatch samples at tt the pedestal ran
+from -10.0 to +2.0 mV at X16, three samples outside 3 mV (scratch pulse bench,
+schematic): VSUM - VREF stays within 0.5 mV, but VREFB - VREF ran from -1.4 to
++7.8 mV, the buffer's pair and mirror (w=40 l=1 each) giving about 3 mV sigma
+and +1.16 mV systematic. The plan had assumed 0.2 mV sigma.
+
+1. The DAC's string hung from VREF instead of VREFB: withdrawn before it was
+   built, because every code change would then draw the DAC's charge through
+   the VREF pin and into every integrator (doc/design_review.rst, R1).
+2. The VREFB buffer resized for offset (a larger pair at longer length, a
+   mirror of lower gm): see the pedestal row in doc/calibration.rst.
+
+Co-simulated logic cannot step back in time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the logic's RTL in d_cosim (Icarus), a run stopped with "time reversal in
+Icarus Shim VPI" whenever the analog solver rejected a step after the logic had
+been advanced to its end: nine times in the first 50 ns of a power-up from zero,
+once at the first clock edge when the clock was started at 12 us (calpulse, tt).
+The co-simulator is declared irreversible (irreversible=1), the clock runs from
+the start of every calibration run, and the supplies ramp from 2 us, so no
+rejected step crosses a clock edge; no run since has shown a reversal.
+
+Detector reference taken from the DAC's own string
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The VCCD-good detector first compared VCCD with taps of the DAC's string. At
+a code step from 0 to 32 VCAL pulled those taps by volts, EN dropped, the code
+fell back to 0 and the cycle repeated every 20 us (scratch copy of the DAC
+bench, tt). The detector has its own 6.4 Mohm divider from VREFB.
+
+Level shifter output coupled up on a slow ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With Y taken from QB, Y reached 0.285 V at VDD = 0.66 V on a 100 us ramp, by
+junction and gate coupling below threshold (scratch, tt); one Y driving six
+gates reached 0.22 V at ss_cold on a 10 us ramp. Both outputs now come from Q
+through inverters sized to lean Y to VSS, with 70 fF on Y: at most 0.042 V
+(lshift bench, four corners).
+
+DAC benches timed out with trapezoidal integration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The level shifters' rail nodes rang by microvolts and the step collapsed after
+the first code change, and both DAC benches ran past 30 minutes at tt. They use
+Gear integration, as the zin bench does.
+
+T switch closed early to draw its charge from VCAL
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Closing S_sum's capacitor-side device while S_dac still held CT was meant to
+take its channel charge from VCAL; S_dac's 12 kohm could not refill CT in the
+2 ns before it opened, and code 0 carried 11.5 fC (dr_cal alone, ideal SUM,
+tt). A dummy on CT (w=5.4), sized so that code 0 injects no charge, brings
+the residue to -0.22 to +0.20 fC over the four corners.
+
+Model's calibration response
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model takes the calibration capacitor and its switch from a block run
+(3.53 pF, 5.9 kohm at tt) and pushes its charge into SUM. At code 43 it gives
+X1 108.3 mV against 124.1 mV from the transistors, 12.8 % low (model bench,
+tt). Its CF, fitted to the ac run from IN, is 52.4 pF where the MIM gives about
+43 pF; the photomultiplier's path agrees within 0.5 % with it, the SUM
+injection does not.
+
+1. As built: 12.8 % (cal_model_agreement, tt).
+2. CF and Cs fitted to both the ac run from IN and a third ac run with 1 A
+   into SUM: CF 50.0 pF, the calibration 9.3 % off, and the photomultiplier's
+   gain 4.2 % off (model_agreement) instead of 0.5 %. Dropped.

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module dr_calctl #(
-  parameter int HOLDOFF = 700,   // 7 tau_cal in clocks
+  parameter int HOLDOFF = 800,   // ten tau_cal (ss_hot, eight channels on vcal) in clocks
   parameter int MINCYC  = 8000   // pulse start to pulse start
 ) (
   input  logic       clk,

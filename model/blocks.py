@@ -8,7 +8,6 @@ power-up does not set stops the model (bench/range_check.py)."""
 
 import re
 import string
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+import ngrun  # noqa: E402
 import range_check  # noqa: E402
 import waves  # noqa: E402
 from waves import BadData  # noqa: E402
@@ -26,9 +26,6 @@ from channel import STEP_NS, Channel, ModelError, Parameters  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 SOURCE_OHM = 50.0      # the cable, as the benches drive IN
-# the lines of an ngspice log that make its results worthless
-FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|no such command|Unable to open input file|singular matrix", re.M)
 OPERATING_POINT = ("v(vref)", "v(vterm)", "v(vrefb)", "v(vgfb)", "v(rseln)", "v(rel)", "i(vish)", "i(vvbn)",
                    "v(vint)", "v(sum)", "v(x1)", "v(x16)", "v(xx16.x16in)", "v(xx16.vb16f)")
 
@@ -53,23 +50,12 @@ def deck(name, values, header, netlist):
 
 def simulate(name, folder, header, netlist, values=None, minutes=20):
     """Runs one deck in the folder and returns its log; a failed run raises ModelError."""
-    folder = Path(folder)
-    path = folder / name
+    path = Path(folder) / name
     path.write_text(deck(name, values or {}, header, netlist))
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    failed = FAILED.search(log)
-    if done.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit code {done.returncode}"
-        raise ModelError(f"{name}: ngspice failed ({reason}); see {path.with_suffix('.log')}")
-    return log
+        return ngrun.ngspice(path, minutes)
+    except ngrun.RunError as error:
+        raise ModelError(str(error)) from None
 
 
 def range_state(log, supply, name):

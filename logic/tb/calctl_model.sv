@@ -2,7 +2,7 @@
 
 // reference model of dr_calctl: clock-level, in edge numbers rather than counters
 module calctl_model #(
-  parameter int HOLDOFF = 700,
+  parameter int HOLDOFF = 800,
   parameter int MINCYC  = 8000
 ) (
   input  logic       clk,

@@ -4,7 +4,7 @@
 // a fixed-seed random sequence. pair b has a short cycle, so the hold-off after a pulse shows
 module tb_dr_calctl;
 
-  localparam int HOLDOFF = 700;
+  localparam int HOLDOFF = 800;
   localparam int MINCYC  = 8000;
   localparam int HOLDOFF_B = 300;
   localparam int MINCYC_B  = 200;

@@ -4,7 +4,7 @@
 // assertion counts once
 module tb_reset;
 
-  localparam int HOLDOFF = 700;
+  localparam int HOLDOFF = 800;
 
   logic clk = 1'bx, rst_n = 1'bx, sclk = 1'bx, sdi = 1'bx, csb = 1'bx, trig = 1'bx;
   wire       sdo, busy;

@@ -11,10 +11,10 @@ name = "tt"
 process = "tt"
 vdd = 3.3
 temp = 27
-params = { vref = 2.35 }
+params = { vref = 2.35, vccd = 1.8 }
 
 [library]
-cells = ["dr_term", "dr_intcore", "dr_intamp", "dr_outamp", "dr_bias", "dr_cal"]
+cells = ["dr_term", "dr_intcore", "dr_intamp", "dr_outamp", "dr_bias", "dr_cal", "dr_caldac", "dr_lshift"]
 schematic = "cells/{cell}.spice"
 
 [[bench]]

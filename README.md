@@ -27,6 +27,12 @@ IV) to 3.3 V g5v0d10v5 devices. What changed from the original and why is in
                            +-Rs2-N-Rs1-+
                                  | ^ ISH
                                 Mfb (to VREFB, gate VGFB)
+
+ calibration (one DAC a chip, one capacitor a channel):
+ VREFB --[64-unit string]--VSS      dr_cal:  VCAL --S_dac--+--CT--||--VSS  (Ccal 3.44 pF)
+        | TG tree <- D[5:0]                                 |
+        +-- VCAL (22 pF) -------->        SUM <--S_sum(CAL)-+  T switch, dummies
+ dr_calctl (1.8 V logic, sky130hd) --dac[5:0], cal[k]--> dr_lshift (held low by EN) --> D, CAL
 ```
 
 | Block | File | What it is |
@@ -38,8 +44,12 @@ IV) to 3.3 V g5v0d10v5 devices. What changed from the original and why is in
 | dr_x1 | cells/dr_x1.spice | inverting stage, gain -1.2 |
 | dr_x16 | cells/dr_x16.spice | AC-coupled non-inverting stage, gain +19.2 from VINT, with its own VB16 buffer |
 | dr_bias | cells/dr_bias.spice | VREFB buffer, REXT current loop, ISH loop with eight cascoded current outputs, eight VBN currents, replica loop for Mfb, range select, release |
-| dr_channel | cells/dr_channel.spice | one channel; bias nets are ports |
-| dr_top | cells/dr_top.spice | one channel with its bias, as the testbenches use it |
+| dr_cal | cells/dr_cal.spice | a channel's calibration capacitor, S_dac and the S_sum T switch with their dummies and non-overlap |
+| dr_caldac | cells/dr_caldac.spice | the chip's 6-bit calibration DAC on VREFB (string, transmission-gate tree, VCAL decoupling) and its VCCD-good detector |
+| dr_lshift | cells/dr_lshift.spice | 1.8 V to 3.3 V level shifter, held low while EN is low |
+| dr_calctl | logic/dr_calctl.sv | calibration logic: SPI register, trigger, pulse, hold-off, minimum cycle (sky130hd, stock OpenROAD flow by logic/run_flow.sh) |
+| dr_channel | cells/dr_channel.spice | one channel with its calibration capacitor; bias nets, VCAL and CAL are ports |
+| dr_top | cells/dr_top.spice | one channel with its bias, the calibration DAC and the level shifters, as the testbenches use it |
 
 ## Results
 
@@ -138,7 +148,9 @@ a channel (bench/board_pins.spice, the datasheet's application notes).
 ## Running it
 
 The project needs the SKY130 kit (sky130A under `$PDK_ROOT`), ngspice, Python 3
-with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command,
+with numpy, scipy, matplotlib and pytest, Icarus Verilog (iverilog, and the
+libvvp that ngspice's d_cosim loads), yosys and the stock OpenROAD flow
+(`$FLOW_HOME`), and `signoff`, the sign-off command,
 which must be installed on the machine (`signoff help`); `.ci/run` stops with an
 error where it is not. Only a run whose last line is `SIGNOFF PASS` is
 signed off; today's run ends `SIGNOFF OPEN`, because the rows in
@@ -163,7 +175,10 @@ build/gds/dr_intcore.gds with Magic's device generator and KLayout's Python
 module, extracts it and merges its fingers. `make schematic` runs every
 testbench on the schematic core, `make crossings` runs them once at the
 crossings of the specification's ranges (doc/crossings.rst), `make plots` redraws
-the PNG curves of the datasheet from the last full run,
+the PNG curves of the datasheet from the last full run, `make calibration` runs the
+calibration's records too long for CI (the pedestal and the spread over mismatch
+samples, both supply orders; doc/calibration.rst), `make logic` and `make flow` run
+the calibration logic's bench and its stock OpenROAD flow on their own,
 `python3 doc/layout_plot.py` the picture of the core, and
 `python3 doc/results.py` the table above and the datasheet's results and
 characteristics tables.
@@ -176,7 +191,8 @@ characteristics tables.
 | bench/ | one ngspice deck a figure group, the post-processing scripts beside them |
 | model/ | the channel's error-and-noise model (channel.py), its command bench and block-run decks, and its report |
 | layout/ | the core's klayout.db script and the finger merge of its extracted netlist |
-| signoff/ | the sign-off configurations, the locked limits (copies), the crossings configuration and the pending list |
+| logic/ | the calibration logic (SystemVerilog), its self-checking bench and reset test (logic/tb), the flow script and its report reader |
+| signoff/ | the sign-off configurations, the locked limits (copies), the crossings and calibration-records configurations and the pending list |
 | tests/ | pytest tests of the post-processing and the model; tests/cases holds inputs the project wrote, tests/faults the planted faults |
 | doc/ | datasheet, changes, design review, failure notes, PNG curves and their generator |
 
@@ -184,4 +200,6 @@ Planted faults ([[fault]] entries, each a patch applied to a copy): the x1
 reference tapped one unit low (tests/faults/x1_tap_low.patch, caught by
 function_corners and by the model's inl_x1), one unit left out of the x16 feedback resistor
 (tests/faults/x16_rf_short.patch, caught by gain_ratio), and N tapped one unit
-early in the drawn core (tests/faults/rs_tap.patch, caught by LVS).
+early in the drawn core (tests/faults/rs_tap.patch, caught by LVS), and the
+calibration logic's hold-off left running through a second code write
+(tests/faults/holdoff_no_restart.patch, caught by the logic bench).
