@@ -78,18 +78,19 @@ meas tran x1a0 find v(x1a) at=$&ta
 meas tran x1a1 find v(x1a) at=$&tb
 meas tran x1b0 find v(x1b) at=$&ta
 meas tran x1b1 find v(x1b) at=$&tb
+* measures named apart from the nodes: a measure named as a node hides the node's waveform
 meas tran vcal0 find v(vcala) at=$&tcode
-meas tran vcalb find v(vcalb) at=$&ta
-meas tran vcala find v(vcala) at=$&ta
+meas tran vcal_b find v(vcalb) at=$&ta
+meas tran vcal_a find v(vcala) at=$&ta
 * tau_cal from VCAL's distance to the settled value 5 and 10 us after the code lands
 let t5 = tcode + 5e-6
 let t10 = tcode + 10e-6
-meas tran v5 find v(vcala) at=$&t5
-meas tran v10 find v(vcala) at=$&t10
+meas tran vcal_5 find v(vcala) at=$&t5
+meas tran vcal_10 find v(vcala) at=$&t10
+let tau_cal_us = 5/ln((vcal_5 - vcal_b)/(vcal_10 - vcal_b))
 let step_error_pct = 100*((x1a0 - x1a1)/(x1b0 - x1b1) - 1)
-let tau_cal_us = 5/ln((v5 - vcalb)/(v10 - vcalb))
 let first_pulse_after_write_us = (tcal - tcode)*1e6
-let vcal_short_mv = (vcala - vcalb)*1e3
+let vcal_short_mv = (vcal_a - vcal_b)*1e3
 print step_error_pct tau_cal_us first_pulse_after_write_us vcal_short_mv
 quit
 .endc

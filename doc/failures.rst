@@ -478,7 +478,10 @@ and +1.16 mV systematic. The plan had assumed 0.2 mV sigma.
    built, because every code change would then draw the DAC's charge through
    the VREF pin and into every integrator (doc/design_review.rst, R1).
 2. The VREFB buffer resized for offset (a larger pair at longer length, a
-   mirror of lower gm): see the pedestal row in doc/calibration.rst.
+   mirror of lower gm), tried in a scratch copy of dr_bias against the
+   buffer's loop, start-up and power: not landed. With the buffer as built the
+   pedestal runs from -6.10 to +3.79 mV over ten samples at tt and ss_cold
+   (make calibration, doc/calibration.rst), and the row stays open.
 
 Co-simulated logic cannot step back in time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
