@@ -477,11 +477,15 @@ and +1.16 mV systematic. The plan had assumed 0.2 mV sigma.
 1. The DAC's string hung from VREF instead of VREFB: withdrawn before it was
    built, because every code change would then draw the DAC's charge through
    the VREF pin and into every integrator (doc/design_review.rst, R1).
-2. The VREFB buffer resized for offset (a larger pair at longer length, a
-   mirror of lower gm), tried in a scratch copy of dr_bias against the
-   buffer's loop, start-up and power: not landed. With the buffer as built the
-   pedestal runs from -6.10 to +3.79 mV over ten samples at tt and ss_cold
-   (make calibration, doc/calibration.rst), and the row stays open.
+2. A slow offset servo around the VREFB buffer (a w=200 l=20 pair and an
+   l=40 mirror integrating VREFB - VREF on 7.2 pF into a side pair of the
+   buffer's first stage, cleared at power-up): VREFB - VREF -0.57 to +0.62 mV
+   over ten samples at tt and -0.53 to +0.60 mV at ss_cold, against -2.7 to
+   +5.0 and -3.0 to +4.5 mV before (scratch deck, dr_bias schematic). It stands
+   on the branch wt-vrefb and has not landed: the channel's rows and CI have
+   not been run with it. With the buffer as built the pedestal runs from -6.10
+   to +3.79 mV over ten samples at tt and ss_cold (make calibration,
+   doc/calibration.rst), and the row stays open.
 
 Co-simulated logic cannot step back in time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
