@@ -98,7 +98,12 @@ def ngspice(path, minutes):
 
 def run_one(text, folder, name, names, minutes):
     path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
+    # ngspice lowers the case of a path in a model's string: the project's folder is reached
+    # through a link of a lower-case name in the run folder
+    link = Path(folder) / "project"
+    if not link.exists():
+        link.symlink_to(ROOT)
+    path.write_text(text.replace(f'"{ROOT}/', '"project/'))
     return figures(ngspice(path, minutes), names, path.with_suffix(".log"))
 
 
