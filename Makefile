@@ -4,6 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test pytest signoff run plots crossings layout schematic model logic flow cosim calibration
 
 CORE_NETLIST := build/extracted/dr_intcore_merged.spice
+# dr_calctl with an spi host, compiled for d_cosim (simulation="ivlng") in the analog benches;
+# set before the rules that name it, as make expands a rule's prerequisites where it reads them
+COSIM := build/logic/cal_host.vvp
 
 test: pytest $(CORE_NETLIST) $(COSIM) signoff
 
@@ -64,8 +67,6 @@ flow:
 	logic/run_flow.sh
 	$(PYTHON) logic/flow_report.py build/flow
 
-# dr_calctl with an spi host, compiled for d_cosim (simulation="ivlng") in the analog benches
-COSIM := build/logic/cal_host.vvp
 cosim: $(COSIM)
 
 $(COSIM): bench/cal_host.sv logic/dr_calctl.sv
