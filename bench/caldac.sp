@@ -1,4 +1,6 @@
 dualrange caldac: the calibration dac on the bias's VREFB; error at codes 0, 14, 32, 43 and 63, current from VREFB, tau_cal for a step from code 0 to 32, VREFB's kick
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 
 * the bias wired as in dr_top, with the board reference; the code comes from kit buffers on
 * vccd through level shifters, which the dac's own detector enables

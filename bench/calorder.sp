@@ -1,4 +1,6 @@
 dualrange calorder: the level shifters' outputs through both supply orders, the logic in reset until both supplies are up
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 * order 0: VDD first, VCCD 1 ms later; order 1: VCCD first, VDD 1 ms later. The logic's reset
 * is released 50 us after the second supply. The figure is the highest of the six code lines and
 * CAL (3.3 V side) over the whole run, against 0.3 V. The channel is left out but for CAL's load;

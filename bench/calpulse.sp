@@ -1,4 +1,6 @@
 dualrange calpulse: the channel's answer to one calibration pulse at a code, the logic acting
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 * the row or the command bench gives .param code. The supplies ramp from 2 us, the logic leaves
 * reset at 16 us and writes the code (channel 0 unmasked, width 1: 3.2 us) over SPI from 20 us;
 * the trigger comes after the write's hold-off. X1 and X16 are read 300 ns after CAL rises.

@@ -1,4 +1,6 @@
 dualrange calstep: a write from code 0 to 32 and the first trigger that the logic accepts, against a settled code 32
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 * channel A's logic writes code 32 at 20 us and a trigger comes every 2 us from then on; the logic
 * takes the first one after its hold-off. Channel B, a second chip on the same board, holds code 32
 * on its DAC from power-up (VCAL settled long before) and takes its CAL from the same logic output,

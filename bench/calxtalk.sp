@@ -1,4 +1,6 @@
 dualrange calxtalk: an idle channel's X16 while the code changes from 0 to 63, and while another channel takes a pulse at code 63
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 * dr_top's calibration wiring with two channels on the bias and the DAC (the logic's cal[0] to
 * channel a, cal[1] to channel b). The logic writes code 63 with only channel a unmasked; channel
 * b stays idle throughout. Each figure is the largest move of X16b within 5 us of the event, from

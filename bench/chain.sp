@@ -1,5 +1,7 @@
 dualrange chain: the whole channel and bias from a supply ramp with no operating point, then 20 pC and 500 pC
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 .param t1=70u t2=110u q1=20p q2=500p
 
 * supply ramp from zero; the board reference follows it up to 2.35 V

@@ -1,5 +1,7 @@
 dualrange decay: x16 decay after 30 pC, fitted from 0.3 to 6 us, and its time constant
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param q1=30p t1=2u

@@ -1,5 +1,7 @@
 dualrange fullscale: gain at full scale against the gain at a fifth of it, on both outputs
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param qa=6p qb=30p qc=100p qd=500p ta=2u tb=32u tc=62u td=92u

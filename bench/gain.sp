@@ -1,5 +1,7 @@
 dualrange gain: x1 charge gain at 100 pC, 300 ns after the pulse starts
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param q1=100p t1=2u

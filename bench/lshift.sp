@@ -1,4 +1,6 @@
 dualrange lshift: level shifters held low through both supply orders; the vccd detector's trips, delay and current; a level shifter's delay and quiescent current
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 
 * the bias wired as in dr_top, the dac with its vccd detector, and eight level shifters whose
 * logic-side inputs a kit cell on vccd holds low; six of them set the dac's code, two stand for

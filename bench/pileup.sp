@@ -1,5 +1,7 @@
 dualrange pileup: x1 response to 20 pC arriving 300 ns after 450 pC, against 20 pC alone
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param qbig=450p qsmall=20p second=1 t1=2u t2=2.3u t3=40u

@@ -1,5 +1,7 @@
 dualrange psrr: supply rejection at X1 and X16, output-referred, on the operating point after a power-up
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 
 * DC values for the operating point; each ac analysis drives one of the two sources
 vsup vdd 0 dc {vdd} ac 1

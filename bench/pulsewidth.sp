@@ -1,5 +1,7 @@
 dualrange pulsewidth: x1 gain for 100 pC pulses of 10, 25 and 40 ns base, 6 ns rise
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param q=100p ta=2u tb=32u tc=62u

@@ -1,5 +1,7 @@
 dualrange ratio: x16/x1 gain ratio fitted over 10, 20 and 30 pC
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param q1=10p q2=20p q3=30p t1=2u t2=32u t3=62u

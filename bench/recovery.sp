@@ -1,5 +1,7 @@
 dualrange recovery: X16IN after a 500 pC overload of the x16 stage
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param q1=500p t1=2u

@@ -1,5 +1,7 @@
 dualrange startup: bias, replica and both output baselines after one supply waveform (bench/startup.py runs each case)
 .include chip.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 * ramp, tdip and vdip, the case, come from bench/startup.py
 
 .subckt startup_board vdd refb x1 x16

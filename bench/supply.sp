@@ -1,5 +1,7 @@
 dualrange supply: VINT's rest against a slow supply sweep after a power-up
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 
 vsup vdd 0 dc {vdd}
 vboard refb 0 dc {vref}
@@ -8,11 +10,13 @@ rsrc in vterm 50
 .control
 set wr_vecnames
 set wr_singlescale
-* The sweep's first point is the end of a power-up to 3.0 V (optran, as in the psrr bench),
-* so the range latch holds the comparator's verdict; each later point starts from the one
-* before. The rest moves by tens of uV a step, below the default tolerance.
+* Each point of the sweep is the end of a power-up (optran: ngspice repeats it at every point),
+* so the range latch holds the comparator's verdict: VDD and the board reference rise together
+* in 10 us and REL has risen by 100 us, as in the stability bench. 100 ns steps: the power-up
+* only chooses the latches' states. The rest moves by tens of uV a step, below the default
+* tolerance.
 option reltol=1e-6
-optran 0 0 0 20n 200u 10u
+optran 0 0 0 100n 100u 10u
 dc vsup 3.0 3.6 0.1
 let vint = v(xtop.xchan.vint)
 let rseln = v(xtop.rseln)[0]

@@ -1,5 +1,7 @@
 dualrange twochannel: two channels on one bias, rest levels and crosstalk
 .include chip.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .param q1=500p t1=2u

@@ -1,5 +1,7 @@
 dualrange zin: input impedance to 50 MHz, with the range latched by a supply ramp and VREF 1 ms late
 .include board.spice
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 .param t1=1.152m q1=10p
 
 vsup vdd 0 pwl(0 0 10u {vdd})

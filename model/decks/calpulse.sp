@@ -2,6 +2,8 @@
 * with its bias, DAC and level shifters) at code 43, its logic-side inputs driven by the kit's
 * 1.8 V cells on VCCD. From the operating point (VCAL settled on the code), CAL0 rises at 2 us for
 * 3.2 us; X1 and X16 are read as the calibration benches read them.
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vvccd vccd 0 {vccd}
 vboard refb 0 {vref}

@@ -1,6 +1,8 @@
 * Block run 3, the reference: the whole channel as transistors on the board (dr_top with its bias),
 * taking the benches' pulses of 6, 30, 100 and 500 pC, 30 us apart, each a triangle of 6 ns rise
 * and 25 ns base behind the 50 ohm cable. The model's gain and compression are held against it.
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .include $ROOT/bench/reference.spice

@@ -5,6 +5,8 @@
 * the amplifier's tail can turn it, and 10 mA pushed into IN asks it to fall faster than its
 * output sink can pull: the two current limits. RSELN is held at block run 1's value (the range
 * that power-up set there), and printed with the comparator's verdict from block run 1.
+* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
+.options klu
 vsup vdd 0 {vdd}
 vvref vref 0 $op_vref
 vvterm vterm 0 $op_vterm
