@@ -526,6 +526,26 @@ take its channel charge from VCAL; S_dac's 12 kohm could not refill CT in the
 tt). A dummy on CT (w=5.4), sized so that code 0 injects no charge, brings
 the residue to -0.22 to +0.20 fC over the four corners.
 
+Supply bench without a value at the cold corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the DAC and the logic's idle lines on the board, the supply bench's
+power-up (optran, repeated at each point of the sweep) stopped on "timestep
+too small" after singular-matrix warnings on a logic line and on the DAC's
+decoder, at ss_cold and ff_cold, with the default and the KLU solver alike
+and with 20 ns or 100 ns steps: no value of dvint_dvdd there. Nodes whose
+devices are all off at a near-zero supply have no DC path at -40 C. The deck
+now puts 1 Tohm from every node to ground (rshunt): the run goes through at
+ss_cold (1.42 mV/V) and moves VINT's chord by 0.02 % at tt (0.4390 against
+0.4389 mV/V; supply bench, extracted core).
+
+The whole-chip benches had also slowed by about twice with the DAC (311
+transistors) on the board. They run on ngspice's KLU solver (1.4 to 1.5 times
+faster on the gain and start-up decks, the same figures within 1e-5), the
+start-up bench runs its three supply cases side by side as three boards of
+their own runs (the same figures within 0.1 %, tt), and the supply bench's
+power-up takes 100 ns steps to 100 us, as the stability bench's (0.14 % on the
+chord at tt).
+
 Model's calibration response
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model takes the calibration capacitor and its switch from a block run
