@@ -10,12 +10,11 @@ CAL rises. Prints each code's figures, and from them, the pedestal taken off as 
     ratio      (X16(43) - X16(14)) / (X1(43) - X1(14))  the x16/x1 ratio read by the calibration
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ngrun import ROOT, RunError, assemble, run  # noqa: E402
+from ngrun import ROOT, RunError, assemble, environment, run  # noqa: E402
 
 CODES = (0, 14, 43, 63)
 X16_CODES = (14, 43)       # x16's range ends at code 43
@@ -43,11 +42,7 @@ def per_code(found):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        sys.exit(f"calcode: {error.args[0]} is not set (run it through signoff)")
+    folder, header, netlist = environment("calcode")
     try:
         decks = {f"code{code}": assemble(ROOT / "bench" / "calpulse.sp", header, netlist, {"code": code})
                  for code in CODES}

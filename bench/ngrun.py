@@ -7,8 +7,10 @@ out, every other include is taken in, $ROOT becomes the project's folder, and th
 parameters come first. run() runs decks side by side, one ngspice process a deck, and returns
 each one's printed figures; any ngspice error, or a figure not printed, is an error."""
 
+import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,6 +25,15 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 class RunError(Exception):
     pass
+
+
+def environment(bench):
+    """(run folder, the corner's models, the cells) from signoff's environment; without them the
+    command was not started by signoff, and it stops."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        sys.exit(f"{bench}: {error.args[0]} is not set (run it through signoff)")
 
 
 def subcircuits(path):

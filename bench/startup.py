@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ngrun import ROOT, RunError, assemble, run_one  # noqa: E402
+from ngrun import ROOT, RunError, assemble, environment, run_one  # noqa: E402
 
 FLAT = "1.1m"      # a dip time past the slow ramp's end, with vdip = vdd: no dip
 CASES = {
@@ -58,11 +58,7 @@ def read(folder):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        sys.exit(f"startup: {error.args[0]} is not set (run it through signoff)")
+    folder, header, netlist = environment("startup")
     try:
         simulate(folder, header, netlist)
     except RunError as error:
