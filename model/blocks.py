@@ -112,17 +112,51 @@ def linear_fit(columns, target, name):
     return coefficients, float(np.max(np.abs(a @ coefficients - target)) / np.max(np.abs(target)))
 
 
-def input_network(frequency, nodes, core, low=1e3, high=1e6):
-    """(g1a, g1x, g1b, Ccomp, worst residual) from the ac run: the core's current into R1a and the
-    leg, and M's node, g1a (a - m) = g1b (m - s) + j w Ccomp m."""
+def input_network(frequency, nodes, core, g_1x, low=1e3, high=1e6):
+    """(g1a, g1b, Ccomp, Cin, worst residual) from the ac run, the range leg's conductance g1x
+    known from the static sweeps: the core's current, into R1a, the leg and the core's own
+    capacitance at IN (the leg's inner node through R1x while it is open, the wiring),
+    core = g1a (a - m) + g1x (a - s) + j w Cin a, and M's node, g1a (a - m) = g1b (m - s) + j w Ccomp m.
+    Below a few MHz M and SUM follow IN nearly in proportion, so a - m and a - s are nearly one
+    column: fitted together, g1a and g1x trade against each other on Cin's small current (a leg
+    that is open fitted to -1.3 kohm and R1a to 16 % below its value). M's node is homogeneous in
+    g1a, so g1b and Ccomp carry any error of g1a, and SUM's node (CF, Cs) after them."""
     band = (frequency >= low) & (frequency <= high)
     if band.sum() < 5:
         raise ModelError(f"the ac run has too few points from {low:g} to {high:g} Hz")
     a, m, s = (nodes[name][band] for name in ("in", "m", "sum"))
     jw = 2j * np.pi * frequency[band]
-    (g_1a, g_1x), worst_core = linear_fit([a - m, a - s], core[band], "the core's current")
+    (g_1a, c_in), worst_core = linear_fit([a - m, jw * a], core[band] - g_1x * (a - s), "the core's current")
     (g_1b, c_comp), worst_m = linear_fit([m - s, jw * m], g_1a * (a - m), "node M")
-    return g_1a, g_1x, g_1b, c_comp, max(worst_core, worst_m)
+    return g_1a, g_1b, c_comp, c_in, max(worst_core, worst_m)
+
+
+def range_leg(path, r_1, span=12e-6):
+    """(R1a + R1b, g1x) from the static sweeps: IN to SUM with the range leg held open (the sweep
+    in path), and the leg's conductance as the difference of the two sweeps' conductances (zero
+    where the leg is open in both)."""
+    sweep = waves.read(path)
+    drawn = sweep[next(iter(sweep))]
+    i_core = -waves.column(sweep, "i(vic)", path)
+    v_in, v_sum = waves.column(sweep, "v(in)", path), waves.column(sweep, "v(sum)", path)
+    r_open = slope_at(drawn, v_sum - v_in, 0, span) / slope_at(drawn, i_core, 0, span)
+    g_1x = 1 / r_1 - 1 / r_open
+    if abs(g_1x) < 1e-3 / r_1:          # open in both sweeps
+        g_1x = 0.0
+    if not r_open > 0 or g_1x < 0:
+        raise ModelError(f"{Path(path).name}: IN to SUM is {r_open:.4g} ohm with the range leg open and "
+                         f"{r_1:.4g} ohm as run: the leg can't conduct less than none")
+    return float(r_open), float(g_1x)
+
+
+def series_against_sweep(g_1a, g_1b, r_open, limit_pct=2.0):
+    """R1a and R1b in series from the ac run against IN to SUM from the static sweep with the
+    range leg open (%); beyond the limit the ac run's network is not the core's and the model stops."""
+    off = 100 * ((1 / g_1a + 1 / g_1b) / r_open - 1)
+    if not abs(off) <= limit_pct:
+        raise ModelError(f"ac.txt: R1a {1 / g_1a:.4g} and R1b {1 / g_1b:.4g} ohm in series are {off:+.3g} % off "
+                         f"the static sweep's {r_open:.4g} ohm with the range leg open")
+    return float(off)
 
 
 def sum_node(frequency, nodes, parameters, low=1e5, high=3e8):
@@ -298,6 +332,7 @@ def parameters(folder, header, netlist, corner, temp, supply):
     values["x16in_low"] = f"{op['v(xx16.x16in)'] - 0.02:.6g}"
     values["x16in_high"] = f"{op['v(xx16.x16in)'] + 0.14:.6g}"
     values["op_range_cmp"] = f"{range_check.printed(log, 'range_cmp'):.10g}"
+    values["leg_open"] = f"{supply:.6g}"
     range_state(simulate("static.sp", folder, header, netlist, values), supply, "block run 2")
     simulate("cal.sp", folder, header, netlist, {"op_vrefb": values["op_vrefb"], "op_sum": f"{op['v(sum)']:.10g}"})
     return read(folder, op, corner, temp)
@@ -371,11 +406,12 @@ def _read(folder, op, corner, temp):
             raise ModelError(f"ac.txt: no column of the amplifier's node {name}")
         nodes[name] = ac[found[0]]
     core = waves.column(ac, "i(vic)")      # from IN into the core
-    g_1a, g_1x, g_1b, c_comp, fit_network = input_network(frequency, nodes, core)
+    r_open, g_1x = range_leg(folder / "open.txt", r_1)
+    g_1a, g_1b, c_comp, c_in, fit_network = input_network(frequency, nodes, core, g_1x)
     if g_1a <= 0 or g_1b <= 0 or c_comp <= 0:
         raise ModelError(f"ac.txt: the input network fits to R1a {1 / g_1a:.4g}, R1b {1 / g_1b:.4g} ohm, "
                          f"Ccomp {c_comp * 1e12:.4g} pF: not a network of resistors and a capacitor")
-    g_1x = max(g_1x, 0.0)   # the leg is open while RSELN is high
+    network_dc_pct = series_against_sweep(g_1a, g_1b, r_open)
     x16 = waves.read(folder / "x16.txt")
     forced = x16[next(iter(x16))]
     out16 = waves.column(x16, "v(x16f)")
@@ -423,6 +459,7 @@ def _read(folder, op, corner, temp):
     parameters.v_refb, parameters.v_sum = float(op["v(vrefb)"]), float(op["v(sum)"])
     parameters.tau_hp = float(calibration.tau_hp(frequency, x16in / v_int, r_16))
     parameters.extra = {"temp": float(temp), "k_measured": float(k_measured), "fit_network_worst": fit_network,
+                        "r_open_ohm": r_open, "network_dc_pct": network_dc_pct, "c_in_pf": float(c_in * 1e12),
                         "fit_sum_worst": fit_sum, "fit_zero_worst": fit_zero, "fit_amplifier_worst": fit_amplifier,
                         "fit_tail_rms_v": fit_tail, "fit_sink_rms_v": fit_sink, "source_limit_reached": reached,
                         "x1_stage_gain": float(gain_1), "fit_x1_worst": fit_1, "x16_stage_gain": float(gain_16),

@@ -4,7 +4,8 @@
 * large steps: 40 mA (the largest pulse's peak) drawn from IN for 12 ns asks VINT to rise faster than
 * the amplifier's tail can turn it, and 10 mA pushed into IN asks it to fall faster than its
 * output sink can pull: the two current limits. RSELN is held at block run 1's value (the range
-* that power-up set there), and printed with the comparator's verdict from block run 1.
+* that power-up set there), and printed with the comparator's verdict from block run 1; a last
+* short sweep holds it at VDD, the core's range leg open.
 vsup vdd 0 {vdd}
 vvref vref 0 $op_vref
 vvterm vterm 0 $op_vterm
@@ -50,4 +51,9 @@ wrdata sink.txt v(in) v(xcore.m) v(sum) v(vint) v($amp_x) v($amp_z)
 let rseln = v(rseln)[0]
 let range_cmp = $op_range_cmp
 print rseln range_cmp
+* last, IN to SUM with the core's range leg held open (RSELN at VDD): R1a and R1b in series, which
+* the ac run's node equations can't tell from the leg while it conducts
+alter @vrseln[dc] = $leg_open
+dc i0 -12u 12u 1u
+wrdata open.txt i(vic) v(in) v(sum)
 .endc
