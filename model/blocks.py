@@ -180,7 +180,6 @@ def miller_zero(frequency, nodes, low=1e4, high=1e7):
     return product, worst
 
 
-AMPLIFIER = ("g_m1", "c_1", "c_c", "g_m2", "c_out")
 FLOOR = {"c_out": 0.1e-12}     # VINT's capacitance: at least its wiring
 
 
@@ -196,39 +195,55 @@ def amplifier_response(parameters, frequency, rz_cc, vsum, probe=0.0):
     return solved[:, 0], solved[:, 1]
 
 
+def first_stage(frequency, runs, a_0, low=1e4, high=1e7):
+    """(C1, Cc, gm1, worst residual) from X's node in the ac runs, the signal's (no probe) and the
+    probe's (1 A into X): C1 j w x + Cc j w (z - v) - gm1 (s + v / A0) = probe. Each point is weighed
+    by 1 / |SUM|, the pair's drive, so that the signal run counts as much as the probe's: unweighed,
+    the probe's ampere outweighs the signal's milliamperes a thousandfold, and in the mid band
+    Cc j w (z - v) and gm1 s of the probe run alone are nearly one column (Cc came out 10 to 13 %
+    below the drawn MIM, and the integrator's gain-bandwidth as much too high)."""
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 5:
+        raise ModelError(f"the ac run has too few points from {low:g} to {high:g} Hz")
+    jw = 2j * np.pi * frequency[band]
+    s, v, x, z = (np.concatenate([run[name][band] for run in runs]) for name in ("sum", "vint", "x", "z"))
+    jw2, probe = np.concatenate([jw, jw]), np.repeat((0.0, 1.0), jw.size)
+    if not np.all(np.abs(s) > 0):
+        raise ModelError("ac.txt: SUM does not move in the ac runs")
+    weight = 1 / np.abs(s)
+    (c_1, c_c, g_m1), worst = linear_fit([weight * jw2 * x, weight * jw2 * (z - v), -weight * (s + v / a_0)],
+                                         weight * probe, "node X")
+    return float(c_1), float(c_c), float(g_m1), worst
+
+
 def amplifier(frequency, runs, parameters, rz_cc, low=1e3, high=2e8):
     """gm1, C1, Cc, gm2 and CL from the ac runs: the signal's (no probe) and the probe's (1 A
-    into X). A first guess from the node equations of X and VINT as linear fits, then all five
-    fitted to VINT and X of both runs, SUM given (log of the magnitude and the phase, every point
-    weighed alike); the worst residual is returned."""
+    into X). The first stage from X's node (first_stage); then gm2 and CL fitted to VINT and X of
+    both runs, SUM given (log of the magnitude and the phase, every point weighed alike). Returns
+    the worst residual of each, X's node's and the responses'."""
+    c_1, c_c, g_m1, fit_x = first_stage(frequency, runs, parameters.a_0)
+    if c_1 <= 0 or c_c <= 0 or g_m1 <= 0:
+        raise ModelError(f"ac.txt: X's node fits to C1 {c_1 * 1e12:.4g} pF, Cc {c_c * 1e12:.4g} pF, "
+                         f"gm1 {g_m1 * 1e3:.4g} mS: not an amplifier's first stage")
+    parameters.c_1, parameters.c_c, parameters.g_m1 = c_1, c_c, g_m1
     band = (frequency >= low) & (frequency <= high)
     f = frequency[band]
-    jw = 2j * np.pi * f
     cut = [{name: run[name][band] for name in ("sum", "vint", "x", "z")} for run in runs]
-    probes = (0.0, 1.0)
-    both = lambda name: np.concatenate([run[name] for run in cut])
-    s, v, x, z = (both(name) for name in ("sum", "vint", "x", "z"))
-    jw2, probe = np.concatenate([jw, jw]), np.repeat(probes, f.size)
-    (c_1, c_c, g_m1), _ = linear_fit([jw2 * x, jw2 * (z - v), -s], probe, "node X")
-    upper = np.concatenate([f, f]) >= 1e6
-    (c_out, g_m2, _), _ = linear_fit([(jw2 * v)[upper], x[upper], v[upper]],
-                                         (-jw2 * parameters.c_f * (v - s) + jw2 * c_c * (z - v))[upper], "node VINT")
-    guess = np.array([g_m1, c_1, c_c, g_m2, c_out])
-    floor = np.array([1e-4, 1e-14, 1e-13, 1e-4, 1e-14])
-    guess = np.maximum(guess, floor)
+    second = ("g_m2", "c_out")
 
     def residual(values):
-        for name, value in zip(AMPLIFIER, np.exp(values)):
+        for name, value in zip(second, np.exp(values)):
             setattr(parameters, name, value)
         parts = []
-        for run, current in zip(cut, probes):
+        for run, current in zip(cut, (0.0, 1.0)):
             model_v, model_x = amplifier_response(parameters, f, rz_cc, run["sum"], current)
             for found, wanted in ((model_v, run["vint"]), (model_x, run["x"])):
                 parts += [np.log(np.abs(found / wanted)), np.angle(found / wanted)]
         return np.concatenate(parts)
-    fit = least_squares(residual, np.log(guess))
+    start = np.log([max(parameters.g_m2, 1e-4), max(parameters.c_out, 1e-13)])
+    fit = least_squares(residual, start)
     residual(fit.x)
-    return float(np.max(np.abs(fit.fun)))
+    return fit_x, float(np.max(np.abs(fit.fun)))
 
 
 def step_drive(drive_a):
@@ -441,7 +456,7 @@ def _read(folder, op, corner, temp):
     probed = {"sum": waves.column(probe, "v(sum)"), "vint": waves.column(probe, "v(vint)"),
               "x": probe[next(name for name in probe if name.endswith("_x)") or name.endswith(".x)"))],
               "z": probe[next(name for name in probe if name.endswith("_z)") or name.endswith(".z)"))]}
-    fit_amplifier = amplifier(frequency, (nodes, probed), parameters, rz_cc)
+    fit_first, fit_amplifier = amplifier(frequency, (nodes, probed), parameters, rz_cc)
     # the current limits from the large steps: the sink while VINT falls, the tail while it rises.
     # VINT's own capacitance shows in the rising step, where the ac run leaves it ill-defined (the
     # input pair's mirror pole, which the two stages do not hold, moves it there)
@@ -460,7 +475,8 @@ def _read(folder, op, corner, temp):
     parameters.tau_hp = float(calibration.tau_hp(frequency, x16in / v_int, r_16))
     parameters.extra = {"temp": float(temp), "k_measured": float(k_measured), "fit_network_worst": fit_network,
                         "r_open_ohm": r_open, "network_dc_pct": network_dc_pct, "c_in_pf": float(c_in * 1e12),
-                        "fit_sum_worst": fit_sum, "fit_zero_worst": fit_zero, "fit_amplifier_worst": fit_amplifier,
+                        "fit_sum_worst": fit_sum, "fit_zero_worst": fit_zero, "fit_first_stage_worst": fit_first,
+                        "fit_amplifier_worst": fit_amplifier,
                         "fit_tail_rms_v": fit_tail, "fit_sink_rms_v": fit_sink, "source_limit_reached": reached,
                         "x1_stage_gain": float(gain_1), "fit_x1_worst": fit_1, "x16_stage_gain": float(gain_16),
                         "fit_x16_worst": fit_16, "operating_point": op}

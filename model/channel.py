@@ -29,8 +29,9 @@ The input the pair sees is SUM below its rest less the loop's static error E(v),
 sweep, so that at DC the error is E(v) and the first stage has no conductance of its own. At DC
 this gives the split Rterm / (Rterm + R1 + Zsum) with SUM's impedance Zsum = R_T / A0. The front
 network and SUM's node are read from an ac run of the blocks (their node voltages and the core's
-current); the amplifier's gm1, gm2, C1, Cc and CL are fitted to the same run and to a second
-one with a current probe into X (Rz Cc from the zero's node), and Itail, Isource and Isink to a large-step transient of the core: 40 mA drawn from
+current; the range leg g1x from two static sweeps, as run and with the leg held open); the amplifier's gm1, C1 and Cc from X's node in the same run and in a second one
+with a current probe into X, gm2 and CL fitted to both runs' VINT and X (Rz Cc from the zero's
+node), and Itail, Isource and Isink to a large-step transient of the core: 40 mA drawn from
 IN, which the tail limits, and 10 mA pushed into it, which the output sink limits.
 
 Each output stage is its static transfer F (a DC sweep of the block) followed by a first-order

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tests"))
 import blocks  # noqa: E402
-from channel import ModelError  # noqa: E402
+from channel import S, V, W, X, ModelError  # noqa: E402
 from conftest import write  # noqa: E402
 from test_model import linear  # noqa: E402
 
@@ -113,3 +113,60 @@ def test_a_missing_or_garbled_open_sweep_fails(tmp_path):
     path.write_text("i-sweep i(vic) v(in) v(sum)\n0 1 2 x\n1 1 2 3\n2 1 2 3\n")
     with pytest.raises(blocks.BadData, match="not a number"):
         blocks.range_leg(path, 260.0)
+
+
+def amplifier_runs(p, g_x=0.0):
+    """The linear channel's two ac runs as block run 1 writes them: the signal's (1 A drawn from
+    IN) and the probe's (1 A into X), with a conductance g_x at X that the equations do not hold."""
+    g, drive, _ = p.conductance()
+    g = g.copy()
+    g[X, X] += g_x
+    matrix = 2j * np.pi * FREQUENCY[:, None, None] * p.capacitance() + g
+    runs = []
+    for right in (drive, np.eye(5)[X]):
+        y = np.linalg.solve(matrix, np.broadcast_to(right, (FREQUENCY.size, 5))[..., None])[..., 0]
+        runs.append({"sum": y[:, S], "vint": y[:, V], "x": y[:, X], "z": y[:, V] + y[:, W]})
+    return runs
+
+
+def test_the_two_stages_are_read_back():
+    p = linear()
+    runs = amplifier_runs(p)
+    c_1, c_c, g_m1, worst = blocks.first_stage(FREQUENCY, runs, p.a_0)
+    assert (c_1, c_c, g_m1) == (pytest.approx(6e-12, rel=1e-6), pytest.approx(9e-12, rel=1e-6),
+                                pytest.approx(10e-3, rel=1e-6))
+    assert worst < 1e-9
+    found = linear(g_m1=1.0, c_1=1.0, c_c=1.0, g_m2=5e-3, c_out=2e-12)
+    fit_x, fit_responses = blocks.amplifier(FREQUENCY, runs, found, p.r_z * p.c_c)
+    for name in ("g_m1", "c_1", "c_c", "g_m2", "c_out", "r_z"):
+        assert getattr(found, name) == pytest.approx(getattr(p, name), rel=1e-4), name
+    assert fit_x < 1e-9 and fit_responses < 1e-6
+
+
+def test_the_signal_run_weighs_as_much_as_the_probe():
+    # X's node unweighed, and without the loop's static error in the pair's drive: the probe's
+    # ampere decides alone, and Cc comes out 11 % low even on the equations' own runs
+    p = linear()
+    runs = amplifier_runs(p)
+    band = (FREQUENCY >= 1e4) & (FREQUENCY <= 1e7)
+    jw = np.tile(2j * np.pi * FREQUENCY[band], 2)
+    s, v, x, z = (np.concatenate([run[name][band] for run in runs]) for name in ("sum", "vint", "x", "z"))
+    (_, c_c, _), _ = blocks.linear_fit([jw * x, jw * (z - v), -s], np.repeat((0.0, 1.0), band.sum()), "node X")
+    assert c_c < 0.9 * 9e-12
+    # the transistors' first stage has an output conductance that the equations leave out: 20 uS
+    # at X moves the weighed fit's Cc by under 1 %
+    _, c_c, g_m1, _ = blocks.first_stage(FREQUENCY, amplifier_runs(p, g_x=20e-6), p.a_0)
+    assert c_c == pytest.approx(9e-12, rel=0.01)
+    assert g_m1 == pytest.approx(10e-3, rel=0.03)
+
+
+def test_a_first_stage_that_is_no_amplifier_fails():
+    p = linear()
+    runs = amplifier_runs(p)
+    runs[1] = {name: -wave for name, wave in runs[1].items()}      # the probe pushed the other way
+    with pytest.raises(ModelError, match="not an amplifier's first stage"):
+        blocks.amplifier(FREQUENCY, runs, linear(), p.r_z * p.c_c)
+    runs = amplifier_runs(p)
+    runs[0]["sum"] = np.zeros(FREQUENCY.size)
+    with pytest.raises(ModelError, match="SUM does not move"):
+        blocks.first_stage(FREQUENCY, runs, p.a_0)
