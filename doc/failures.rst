@@ -539,3 +539,25 @@ injection does not.
 2. CF and Cs fitted to both the ac run from IN and a third ac run with 1 A
    into SUM: CF 50.0 pF, the calibration 9.3 % off, and the photomultiplier's
    gain 4.2 % off (model_agreement) instead of 0.5 %. Dropped.
+3. The fault was upstream of SUM, in R1a. The core's current was fitted to
+   R1a and the range leg together; below a few MHz IN - M and IN - SUM are
+   nearly one column, so with the leg open the fit put -1.3 kohm on it against
+   the 0.25 pF at IN inside the core (the leg's inner node through R1x) and
+   read R1a 16 % low (198 against 235.5 ohm at ss_cold). M's and SUM's node
+   equations are homogeneous in R1a's conductance, so R1b, Ccomp, Cs and CF
+   carried the same 19 %; the photomultiplier's path agreed only because its
+   current into the core was as much too high. Block run 2 now sweeps IN to SUM
+   with the leg held open (RSELN at VDD): the leg is the difference of the two
+   sweeps, R1a is fitted with it known, and R1a + R1b must match the open sweep
+   within 2 % (R1a 283.3, R1b 22.05 ohm at tt). CF 44.9 pF at tt and 40.0 pF
+   at ss_cold, the MIM with its extraction. That alone gave 0.07 % at tt and
+   0.53 % at ss_hot, but the x1 gain 0.9 to 1.4 % high and model_compression
+   0.504 pp at ss_cold: the amplifier's fit, led by the probe run's 1 A, had
+   Cc 10 to 13 % under the drawn MIM, its mid-band gain 15 to 24 % high and
+   SUM as much too quiet. C1, Cc and gm1 now come from X's node with both ac runs weighed alike
+   (Cc 9.58 pF at tt, 9.5 drawn and extracted). At code 43 X1 123.5 against
+   124.1 mV at tt and 124.4 against 125.6 mV at ss_hot: cal_agreement 0.57 %
+   at tt and 1.22 % at ss_hot (X16 the worse), gain_error 0.61 and 0.31 %,
+   cal_inl_x1 0.05 and 0.06 %, cal_inl_x16 0.10 and 0.14 %, model_compression
+   0.24 and 0.37 pp; at ss_cold and ff_cold 0.43 and 0.28 %, gain_error 0.61 %
+   at both (model bench, extracted core).
