@@ -13,12 +13,15 @@ test: pytest $(CORE_NETLIST) $(COSIM) signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side (the channel's start-up bench is its longest single run),
-# each into its own log, printed in turn, then the pending list; any failure fails the target
+# the configurations run side by side, each into its own log, printed in turn, then the pending
+# list; any failure fails the target. The drawn core's checks take one core, the channel the rest
+# (its benches are the long part); a configuration not named here takes one core.
+CORES_dualrange := 7
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc) & done; wait; \
+	  case $$name in dualrange) cores=$(CORES_dualrange);; *) cores=1;; esac; \
+	  (signoff run -j $$cores $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc) & done; wait; \
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
 	  cat build/$$name.signoff.log; [ "$$(cat build/$$name.signoff.rc)" = 0 ] || status=1; done; \
 	echo "== signoff/pending: rows not met yet and parts not built yet"; cat signoff/pending; exit $$status
