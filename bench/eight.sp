@@ -1,7 +1,5 @@
 dualrange eight: eight channels on one bias with rail resistance, rest levels, crosstalk and gain
 .include chip.spice
-* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
-.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 

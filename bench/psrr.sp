@@ -17,8 +17,9 @@ set wr_singlescale
 * from the start, the RSELN latch may settle against the range comparator (it does at tt).
 * optran skips the DC iterations and runs a transient from zero in which VDD and the board
 * reference rise together in 10 us; REL rises about 22 us later, the range is latched on valid
-* references, and 200 us leave X16 settled. Each analysis below repeats this power-up.
-optran 0 0 0 20n 200u 10u
+* references, and 200 us leave X16 settled; 100 ns steps, as in the stability bench. Each
+* analysis below repeats this power-up.
+optran 0 0 0 100n 200u 10u
 op
 let x1_rest = v(x1)
 let x16_rest = v(x16)

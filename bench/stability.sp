@@ -1,7 +1,5 @@
 dualrange stability: loop gain of every feedback loop, with a voltage-plus-current probe in each
 .include chip.spice
-* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
-.options klu
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .include reference.spice

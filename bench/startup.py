@@ -3,7 +3,8 @@
     python3 bench/startup.py        (signoff sets SIGNOFF_DIR, _HEADER and _NETLIST)
 
 Runs bench/startup.sp once a supply case, side by side, each in a folder of its own: a 10 us
-ramp, a 1 ms ramp, and a 10 us ramp with a dip to 2.4 V for 20 us at 300 us. Each case is a
+ramp, a 1 ms ramp, and a 10 us ramp with a dip to 2.4 V for 20 us at 300 us; the slow ramp runs
+to 1.25 ms, the others to 0.6 ms. Each case is a
 whole board on its own supply, as the three boards of one deck were. Their waveforms are put
 in the run folder as ramp10u.txt, ramp1m.txt and dip.txt (and *_rest.txt), and the bench's
 readers print the figures: rest_drift.py (VINT and X16 after the slow ramp) and settle.py
@@ -19,11 +20,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ngrun import ROOT, RunError, assemble, environment, run_one  # noqa: E402
 
-FLAT = "1.1m"      # a dip time past the slow ramp's end, with vdip = vdd: no dip
+FLAT = "1.1m"      # a dip time past the slow ramp's end, with vdip = vdd: no dip (past 0.6 ms too)
 CASES = {
-    "ramp10u": {"ramp": "10u", "tdip": FLAT, "vdip": "{vdd}"},
-    "ramp1m": {"ramp": "1m", "tdip": FLAT, "vdip": "{vdd}"},
-    "dip": {"ramp": "10u", "tdip": "300u", "vdip": "2.4"},
+    "ramp10u": {"ramp": "10u", "tdip": FLAT, "vdip": "{vdd}", "stop": "0.6m"},
+    "ramp1m": {"ramp": "1m", "tdip": FLAT, "vdip": "{vdd}", "stop": "1.25m"},
+    "dip": {"ramp": "10u", "tdip": "300u", "vdip": "2.4", "stop": "0.6m"},
 }
 READERS = (["bench/rest_drift.py", "ramp1m_rest.txt"],
            ["bench/settle.py", "ramp10u.txt", "ramp1m.txt", "dip.txt"])

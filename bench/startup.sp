@@ -2,7 +2,7 @@ dualrange startup: bias, replica and both output baselines after one supply wave
 .include chip.spice
 * KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
 .options klu
-* ramp, tdip and vdip, the case, come from bench/startup.py
+* ramp, tdip, vdip and stop, the case, come from bench/startup.py
 
 .subckt startup_board vdd refb x1 x16
 .include reference.spice
@@ -23,7 +23,8 @@ vdda vdda 0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+21u} {vdip}
 vrefa refa 0 pwl(0 0 {ramp*(vref+0.2)/vdd} {vref})
 xa vdda refa x1a x16a startup_board
 
-.tran 10n 1.25m 0 20n uic
+* stop: 1.25 ms for the slow ramp, 0.6 ms for the others (their figures alike to 0.1 ns at tt)
+.tran 10n {stop} 0 20n uic
 .control
 set wr_vecnames
 set wr_singlescale

@@ -539,12 +539,14 @@ ss_cold (1.42 mV/V) and moves VINT's chord by 0.02 % at tt (0.4390 against
 0.4389 mV/V; supply bench, extracted core).
 
 The whole-chip benches had also slowed by about twice with the DAC (311
-transistors) on the board. They run on ngspice's KLU solver (1.4 to 1.5 times
-faster on the gain and start-up decks, the same figures within 1e-5), the
-start-up bench runs its three supply cases side by side as three boards of
-their own runs (the same figures within 0.1 %, tt), and the supply bench's
-power-up takes 100 ns steps to 100 us, as the stability bench's (0.14 % on the
-chord at tt).
+transistors) on the board. Most run on ngspice's KLU solver (1.4 to 1.5 times
+faster on the gain and start-up decks, the same figures within 1e-5); on KLU
+the stability bench's power-up stopped at ss_cold and the eight-channel bench
+at its first step ("timestep too small" on REXT) at every corner, so those two
+keep the default solver, as the .noise decks do. The start-up bench runs its
+three supply cases side by side as three boards of their own runs (the same
+figures within 0.1 %, tt), and the supply and psrr benches' power-ups take
+100 ns steps, as the stability bench's (0.14 % on the supply chord at tt).
 
 Model's calibration response
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

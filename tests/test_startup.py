@@ -18,9 +18,12 @@ def test_the_cases_are_the_three_supply_waveforms():
     # only the dip case leaves the supply: the ramps hold vdd through their flat 'dip'
     assert startup.CASES["dip"]["vdip"] == "2.4" and startup.CASES["dip"]["tdip"] == "300u"
     assert all(startup.CASES[name]["vdip"] == "{vdd}" for name in ("ramp10u", "ramp1m"))
-    # the flat point lies past the slow ramp's end (1 ms), and its 22 us inside the 1.25 ms run
+    # the flat point lies past the slow ramp's end (1 ms), its 22 us inside the slow ramp's run;
+    # the faster cases stop at 0.6 ms, past the dip's 322 us
     assert startup.FLAT == "1.1m"
-    assert ".tran 10n 1.25m" in (ROOT / "bench" / "startup.sp").read_text()
+    assert startup.CASES["ramp1m"]["stop"] == "1.25m"
+    assert startup.CASES["dip"]["stop"] == startup.CASES["ramp10u"]["stop"] == "0.6m"
+    assert ".tran 10n {stop}" in (ROOT / "bench" / "startup.sp").read_text()
 
 
 def fake_run(written):
