@@ -12,10 +12,36 @@ XN0 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 
 * vrefb buffer
 XB0 TB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 nf=30 ad=8.99 as=8.99 pd=71.98 ps=71.98 ; 60 uA tail
-XB1 DB VREFBS TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XB1 DB VREFBS TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16 ; fast, 3 mV sigma, held by the servo
 XB2 OB VREF TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
 XB3 DB DB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=7.25 as=7.25 pd=56.9 ps=56.9
 XB4 OB DB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=7.25 as=7.25 pd=56.9 ps=56.9
+* offset servo: a slow large amplifier steers a side pair of the fast one;
+* a large pair or long mirror in the fast path costs the loop its crossover
+XC0 TC NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; 3.6 uA, 8 mV of correction
+XC1 DB VCORR TC VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 0.12 of the fast gm
+XC2 OB SDR TC VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XAR SDR SDR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sd's level, quiet
+XAS SDR NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA0 ST NB SA0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.8 uA tail
+XA0S SA0 VOK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off while the supply is low
+XA1 SD VREFBS ST VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=20 nf=10 ad=31.9 as=31.9 pd=223.19 ps=223.19 ; 0.18 mV sigma
+XA2 VCORR VREF ST VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=20 nf=10 ad=31.9 as=31.9 pd=223.19 ps=223.19
+XA3 SD3 SD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; stacked to l = 40, 0.14 mV
+XA3B SD SD SD3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XA4 SD4 SD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XA4B VCORR SD SD4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; rests near sd, drains balanced
+* 7.2 pF to sdr: vcorr follows the supply; servo crossover about 50 kHz
+XAC0 VCORR SDR sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XAC1 VCORR SDR sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XAC2 VCORR SDR sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XAC3 VCORR SDR sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* correction cleared until the mirror runs: no wind-up at power-up or a dip
+XA5 MON SD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87 ; high at half the mirror current
+XA6 MON NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAMC MON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; releases 2 to 3 us after, once sd has settled
+XAI MON MONB VDD VSS dr_bias_inv
+XAN VCORR MONB SDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBP VREFB OB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=60.9 as=60.9 pd=432.18 ps=432.18 ; 1 mA at 0.65 V drop, ss
 XBL VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=4 nf=20 ad=31.9 as=31.9 pd=226.38 ps=226.38 ; 200 uA bleeder, keeps gm at no load
 XBZ OB BZ1 VSS sky130_fd_pr__res_high_po w=0.35 l=4
