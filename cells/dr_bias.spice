@@ -23,15 +23,17 @@ XC1 DB VCORR TC VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 XC2 OB SDR TC VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XAR SDR SDR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sd's level, quiet
 XAS SDR NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA0 ST NB SA0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.8 uA tail
-XA0S SA0 VOK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off while the supply is low
+XA0 ST NB SA0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 ; 7.2 uA tail: fast enough to settle before rel
+XA0S SA0 VOK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 ; off while the supply is low
 XA1 SD VREFBS ST VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=20 nf=10 ad=31.9 as=31.9 pd=223.19 ps=223.19 ; 0.18 mV sigma
 XA2 VCORR VREF ST VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=20 nf=10 ad=31.9 as=31.9 pd=223.19 ps=223.19
-XA3 SD3 SD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; stacked to l = 40, 0.14 mV
-XA3B SD SD SD3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XA4 SD4 SD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XA4B VCORR SD SD4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; rests near sd, drains balanced
-* 7.2 pF to sdr: vcorr follows the supply; servo crossover about 50 kHz
+XA3 SD3 SD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45 ; stacked to l = 40, 0.07 mV
+XA3B SD SD SD3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45
+XA4 SD4 SD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45
+XA4B VCORR SD SD4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 nf=4 ad=14.5 as=14.5 pd=101.45 ps=101.45 ; rests near sd, drains balanced
+* 7.2 pF to sdr: vcorr follows the supply; the servo's own loop crosses over near 100 kHz, so
+* vrefb settles within about 10 us of the release, long before rel: vint moves one to two times
+* as much as vrefb - vref, and x16 carries a move of vint after rel for milliseconds
 XAC0 VCORR SDR sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XAC1 VCORR SDR sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XAC2 VCORR SDR sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -39,7 +41,7 @@ XAC3 VCORR SDR sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * correction cleared until the mirror runs: no wind-up at power-up or a dip
 XA5 MON SD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87 ; high at half the mirror current
 XA6 MON NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAMC MON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; releases 2 to 3 us after, once sd has settled
+XAMC MON VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; releases about 5 us after vok, once sd has settled
 XAI MON MONB VDD VSS dr_bias_inv
 XAN VCORR MONB SDR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBP VREFB OB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=60.9 as=60.9 pd=432.18 ps=432.18 ; 1 mA at 0.65 V drop, ss
