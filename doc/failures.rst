@@ -481,11 +481,22 @@ and +1.16 mV systematic. The plan had assumed 0.2 mV sigma.
    l=40 mirror integrating VREFB - VREF on 7.2 pF into a side pair of the
    buffer's first stage, cleared at power-up): VREFB - VREF -0.57 to +0.62 mV
    over ten samples at tt and -0.53 to +0.60 mV at ss_cold, against -2.7 to
-   +5.0 and -3.0 to +4.5 mV before (scratch deck, dr_bias schematic). It stands
-   on the branch wt-vrefb and has not landed: the channel's rows and CI have
-   not been run with it. With the buffer as built the pedestal runs from -6.10
-   to +3.79 mV over ten samples at tt and ss_cold (make calibration,
-   doc/calibration.rst), and the row stays open.
+   +5.0 and -3.0 to +4.5 mV before (scratch deck, dr_bias schematic). This
+   first cut, with a 1.8 uA tail, settled with a time constant of about 8 us
+   at ss_hot and was still moving VREFB when REL rose. VINT moves one to two
+   times as much as VREFB - VREF, and X16 holds a move of VINT after REL for
+   milliseconds: startup at ss_hot went from 50.05 to 399 us (startup bench,
+   10 us ramp, extracted core), X16 drifting 6 mV after REL.
+3. The servo four times as fast: a 7.2 uA tail and each side of its mirror
+   w=80 l=40, so that it keeps its headroom. Its own loop crosses over at 56 to
+   200 kHz with 71 to 82 degrees over the four corners (the stability bench's
+   VREFB probe, read against the loop without the servo), and VREFB settles
+   about 10 us after the servo's release, long before REL (startup at ss_hot
+   22.2 us, extracted core). A 1.8 pF capacitor instead of the faster tail settled as quickly but
+   lost 2.6 dB of X1's supply rejection at 1 MHz against the buffer without a
+   servo, where the faster tail loses 1.4 dB (psrr, tt). The pedestal now
+   runs from -0.87 to +0.94 mV over ten samples at tt and ss_cold, sigma 0.64
+   mV (calpulse, commit 16da070, extracted core, doc/calibration.rst): met.
 
 Co-simulated logic cannot step back in time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
