@@ -420,7 +420,7 @@ compensation:
 
 Rows still open, with their attempts
 ------------------------------------
-startup (at most 50 us after 95 % of the supply):
+startup (at most 50 us after 95 % of the supply; met since attempt 6):
 
 1. Board reference modelled as fed from VDD, regulating above 2.35 V: 49.2 to
    51.0 us (startup, schematic, first landing).
@@ -444,6 +444,13 @@ startup (at most 50 us after 95 % of the supply):
    follows the supply's slope, not its level, and settles with the
    integrator's 2 us decay. The replica's VGFB moves 1.1 to 1.3 mV in those
    10 us at every corner; Mfb's well on VDD is the next suspect.
+6. Met with the VREFB buffer's offset servo (Calibration path, "Code-0
+   pedestal carries the VREFB buffer's offset"): the 1 ms ramp settles in 0 to
+   30.6 us and the worst case over the four corners is 30.6 us at ss_cold
+   (14.9 us ff_cold, 18.5 us tt, 22.2 us ss_hot; startup bench, extracted
+   core, signoff sim at each corner). The servo holds VREFB on VREF while the
+   supply still moves at the end of the slow ramp, which the buffer alone let
+   through to VINT. The row has left signoff/pending.
 
 dvint_dvdd (VINT's rest within 1 mV/V of the supply), supply testbench:
 
