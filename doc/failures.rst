@@ -504,6 +504,12 @@ and +1.16 mV systematic. The plan had assumed 0.2 mV sigma.
    servo, where the faster tail loses 1.4 dB (psrr, tt). The pedestal now
    runs from -0.87 to +0.94 mV over ten samples at tt and ss_cold, sigma 0.64
    mV (calpulse, commit 16da070, extracted core, doc/calibration.rst): met.
+   Left open: the side pair corrects about 8 mV, against the fast pair's
+   3 mV sigma and 1.16 mV systematic, so about 1 % of parts could run out of
+   correction (one sample at ss_hot already asked 6.1 mV). The stability
+   bench's VREFB probe sees the fast and the servo's loop together; the
+   servo's own loop, read as that probe's gain against the buffer without it,
+   crosses at 56 to 200 kHz with 71 to 82 degrees.
 
 Co-simulated logic cannot step back in time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
