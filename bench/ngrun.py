@@ -112,8 +112,10 @@ def run_one(text, folder, name, names, minutes):
     # ngspice lowers the case of a path in a model's string: the project's folder is reached
     # through a link of a lower-case name in the run folder
     link = Path(folder) / "project"
-    if not link.exists():
+    try:
         link.symlink_to(ROOT)
+    except FileExistsError:     # a deck beside it made it first
+        pass
     path.write_text(text.replace(f'"{ROOT}/', '"project/'))
     return figures(ngspice(path, minutes), names, path.with_suffix(".log"))
 

@@ -1,7 +1,5 @@
 dualrange supply: VINT's rest against a slow supply sweep after a power-up
 .include board.spice
-* KLU: faster than ngspice's default solver on the whole chip, alike within the tolerances (not for .noise)
-.options klu
 * 1 Tohm from every node to ground: at the cold corners the power-up's first steps leave the
 * logic's idle lines and the DAC's decoder without a DC path (a singular matrix, then 'timestep
 * too small'); it moves VINT's chord by 0.02 % at tt

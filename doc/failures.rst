@@ -560,7 +560,13 @@ and with 20 ns or 100 ns steps: no value of dvint_dvdd there. Nodes whose
 devices are all off at a near-zero supply have no DC path at -40 C. The deck
 now puts 1 Tohm from every node to ground (rshunt): the run goes through at
 ss_cold (1.42 mV/V) and moves VINT's chord by 0.02 % at tt (0.4390 against
-0.4389 mV/V; supply bench, extracted core).
+0.4389 mV/V; supply bench, extracted core). With the VREFB servo the same
+stop came back at ss_cold and ff_cold on KLU; on the default solver with
+rshunt ss_cold goes through (0.96 mV/V), ff_cold still stops at its third
+point (3.2 V), and the row stays pending there. The model's block run 1
+stopped alike at ss_cold (singular matrix on the idle dr_cal's gate line) and
+takes the same 1 Tohm: ss_cold's model rows agree with its run before the
+servo (cal_model_agreement 0.43 %, model_agreement 0.61 %; model bench).
 
 The whole-chip benches had also slowed by about twice with the DAC (311
 transistors) on the board. Most run on ngspice's KLU solver (1.4 to 1.5 times

@@ -2,6 +2,9 @@
 * power-up. Ammeters split the input current between the termination and the core, and give the
 * bias currents that block run 2 holds. Gives the operating point, the ac transfers (the front
 * network's and the integrator amplifier's nodes among them) and the noise.
+* 1 Tohm from every node to ground: at the cold corners the power-up's first steps leave the idle
+* calibration switch's gate lines without a DC path (a singular matrix, then 'timestep too small')
+.options rshunt=1e12
 vsup vdd 0 {vdd}
 vboard refb 0 {vref}
 .include $ROOT/bench/reference.spice
