@@ -573,7 +573,7 @@ transistors) on the board. Most run on ngspice's KLU solver (1.4 to 1.5 times
 faster on the gain and start-up decks, the same figures within 1e-5); on KLU
 the stability bench's power-up stopped at ss_cold and the eight-channel bench
 at its first step ("timestep too small" on REXT) at every corner, so those two
-keep the default solver, as the .noise decks do. The start-up bench runs its
+and the supply bench keep the default solver, as the .noise decks do. The start-up bench runs its
 three supply cases side by side as three boards of their own runs (the same
 figures within 0.1 %, tt), and the supply and psrr benches' power-ups take
 100 ns steps, as the stability bench's (0.14 % on the supply chord at tt).
