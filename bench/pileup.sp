@@ -25,21 +25,28 @@ if v(xtop.xbias.d) > 0.5*v(vdd)
 end
 reset
 run
-meas tran qpile0 find v(qint) at=2.295u
-meas tran qpile1 find v(qint) at=2.6u
-let qpile = (qpile1-qpile0)*1e-12
-meas tran pile find v(x1) at=2.6u
-meas tran qalone0 find v(qint) at=39.995u
-meas tran qalone1 find v(qint) at=40.3u
-let qalone = (qalone1-qalone0)*1e-12
-meas tran alone0 find v(x1) at=40u
-meas tran alone1 find v(x1) at=40.3u
+* X1 and the charge meter over the second pulse's window, with it; X1 and the meter over the
+* lone 20 pC pulse at 40 us; bench/pileup.py forms the figure from these and the run below. The
+* meter leaks through its 1 Gohm (0.14 pC over a window once the 450 pC stands on it), so each
+* window also gives the integral of v(qint) that the leak took; an integral of i(vsense) at these
+* steps is 0.7 to 1.4 % off
+meas tran pile_x1 find v(x1) at=2.6u
+meas tran pile_q0 find v(qint) at=2.295u
+meas tran pile_q1 find v(qint) at=2.6u
+meas tran pile_leak integ v(qint) from=2.295u to=2.6u
+meas tran alone_x0 find v(x1) at=40u
+meas tran alone_x1 find v(x1) at=40.3u
+meas tran alone_q0 find v(qint) at=39.995u
+meas tran alone_q1 find v(qint) at=40.3u
+meas tran alone_leak integ v(qint) from=39.995u to=40.3u
+* the same window without the second pulse: the first pulse's tail in X1 and in the charge
 alterparam second=0
 reset
 run
-meas tran base find v(x1) at=2.6u
-let error_pct = 100*abs(((tran1.pile-base)/tran1.qpile)/((tran1.alone1-tran1.alone0)/tran1.qalone)-1)
-print error_pct
+meas tran base_x1 find v(x1) at=2.6u
+meas tran base_q0 find v(qint) at=2.295u
+meas tran base_q1 find v(qint) at=2.6u
+meas tran base_leak integ v(qint) from=2.295u to=2.6u
 quit
 .endc
 .end

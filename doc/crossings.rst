@@ -113,10 +113,14 @@ them, though their limits hold at their own corner.
      - 0.73 to 1.45 mV/V
      - ss_cold_3v6
      - open, as at the corners
-   * - fullscale_vterm_offset, pileup, x16_recovery
-     - 1.135 %, 1.921 %, 0.179 mV
-     - ff_cold_rchigh, ff_cold_rchigh, ff_hot_3v0
+   * - fullscale_vterm_offset, x16_recovery
+     - 1.135 %, 0.179 mV
+     - ff_cold_rchigh, ff_hot_3v0
      - met
+   * - pileup
+     - withdrawn: this run took the first pulse's tail through the pin as part of the second pulse's charge; not rerun at the crossings since the pileup testbench takes it out
+     -
+     - not measured
    * - two-channel and eight-channel rest levels, eight x1 gains
      - 0.391 to 0.396 V; 3.558 to 4.340 mV/pC
      - various

@@ -388,6 +388,12 @@ that covers it:
      - Later work, together with M2: an integrator second stage referred away
        from VDD. The datasheet publishes the curve.
      - psrr_x16_1mhz stretch row
+   * - M9
+     - The pile-up figure counted the first pulse's tail as the second pulse's
+       charge: 1.03 % read, 2.40 % at tt.
+     - records
+     - The second pulse's charge is the difference of the two runs' windows.
+     - pileup in signoff/pending; tests/test_pileup.py
 
 Review of the open rows' landing and of the plan for the rest against the supply
 -------------------------------------------------------------------------------

@@ -418,6 +418,27 @@ compensation:
   Dropped. With the amplifier alone on a quiet supply X16's rejection tops
   out near 10.5 dB, so the rest of the path to 40 dB lies in other blocks.
 
+Pile-up read with the first pulse's tail as the second pulse's charge
+---------------------------------------------------------------------
+The pileup testbench divided X1's change by all the charge that entered IN in
+the second pulse's window (2.295 to 2.6 us). That window also holds the 450 pC
+pulse's own tail through the pin, 0.26 to 0.28 pC over the corners (1.3 to
+1.4 % of the 20 pC), which the numerator had already taken out with the run
+without the second pulse; the figure read 0.64 to 1.07 % and the row was
+given as met (pileup, extracted core, four corners). A second error read the
+other way: the charge meter leaks through its 1 Gohm, and with 420 to 520 V on
+it after the 450 pC it lost 0.13 to 0.16 pC over each window, 0.7 % of the
+lone 20 pC pulse's charge. The charge of the second pulse is now the window's
+charge with it less the same window's charge without it, and every window's
+charge adds back what the meter leaked (bench/pileup.py, tests/test_pileup.py).
+The row now reads 2.40 % at tt, 2.34 at ss_hot, 1.97 at ss_cold and 2.41 at
+ff_cold (pileup, extracted core, signoff sim at each corner), against the
+project's 2 %; with a 2 ns maximum step 2.40 at tt and 2.35 at ss_hot, and a
+separate run of the 20 pC pulse alone at 2.3 us gives the same X1 step as the
+one at 40 us. The gain for the second pulse is the higher one at every corner.
+No circuit change has been tried; the row stands in signoff/pending as failing.
+The crossings' 1.921 % was read the old way and is withdrawn there.
+
 Rows still open, with their attempts
 ------------------------------------
 startup (at most 50 us after 95 % of the supply; met since attempt 6):

@@ -24,7 +24,7 @@ def post(script, folder, *args):
                           env=os.environ | {"SIGNOFF_DIR": str(folder)})
     figures = {}
     for line in done.stdout.splitlines():
-        if " = " in line and not line.startswith(("note", "error")):
+        if " = " in line and not line.startswith(("note:", "error:")):
             name, value = line.split(" = ")
             figures[name.strip()] = float(value)
     return done.returncode, figures, done.stdout + done.stderr
