@@ -584,7 +584,9 @@ ss_cold (1.42 mV/V) and moves VINT's chord by 0.02 % at tt (0.4390 against
 0.4389 mV/V; supply bench, extracted core). With the VREFB servo the same
 stop came back at ss_cold and ff_cold on KLU; on the default solver with
 rshunt ss_cold goes through (0.96 mV/V), ff_cold still stops at its third
-point (3.2 V), and the row stays pending there. The model's block run 1
+point (3.2 V), and the row stays pending there. With the core's schematic
+(make schematic) the power-up stops on "timestep too small" at ff_cold and
+at tt, where the extracted core goes through. The model's block run 1
 stopped alike at ss_cold (singular matrix on the idle dr_cal's gate line) and
 takes the same 1 Tohm: ss_cold's model rows agree with its run before the
 servo (cal_model_agreement 0.43 %, model_agreement 0.61 %; model bench).

@@ -86,62 +86,75 @@ a channel (bench/board_pins.spice, the datasheet's application notes).
 
 | Row | Limit | Schematic, worst | Where | Extracted, tt | Extracted, worst | Where | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| x1_gain | 3.4 to 4.6 mV/pC | 4.533 | ff_cold (4 runs) | 3.932 | 3.553 | ss_hot (4 runs) | gain | met |
+| x1_gain | 3.4 to 4.6 mV/pC | 4.534 | ff_cold (4 runs) | 3.933 | 3.553 | ss_hot (4 runs) | gain | met |
 | gain_ratio | 15.84 to 16.16  | 15.97 | ss_hot (4 runs) | 15.98 | 15.97 | ss_hot (4 runs) | ratio | met |
-| gain_ratio_mismatch | 15.84 to 16.16  | 15.94 | tt sample 3 (10 runs) |  | 15.94 | tt sample 10 (10 runs) | ratio | met |
-| inl_x1 | at most 0.8 % | 0.4512 | ss_cold (4 runs) | 0.1914 | 0.5147 | ss_cold (4 runs) | model | met |
-| inl_x16 | at most 0.8 % | 0.1377 | ss_hot (4 runs) | 0.09732 | 0.136 | ss_hot (4 runs) | model | met |
+| gain_ratio_mismatch | 15.84 to 16.16  | 15.94 | tt sample 5 (10 runs) |  | 15.95 | tt sample 4 (10 runs) | ratio | met |
+| inl_x1 | at most 0.8 % | 0.3327 | ss_cold (4 runs) | 0.1283 | 0.4139 | ss_cold (4 runs) | model | met |
+| inl_x16 | at most 0.8 % | 0.137 | ss_hot (4 runs) | 0.1007 | 0.1372 | ss_hot (4 runs) | model | met |
 | noise_x16 | at most 2.5 mV | 2.047 | ss_hot |  | 2.005 | ss_hot | noise | met |
-| decay_fit | at most 0.1 % | 0.08676 | ss_cold (4 runs) | 0.05876 | 0.07725 | ss_cold (4 runs) | decay | met |
-| zin_min | at least 42 ohm | 45.16 | ss_cold (4 runs) | 53.66 | 44.93 | ss_cold (4 runs) | zin | met |
+| decay_fit | at most 0.1 % | 0.0851 | ss_cold (4 runs) | 0.05798 | 0.07595 | ss_cold (4 runs) | decay | met |
+| zin_min | at least 42 ohm | 45.16 | ss_cold (4 runs) | 53.66 | 45.03 | ss_cold (4 runs) | zin | met |
 | zin_max | at most 58 ohm | 54.91 | tt (4 runs) | 54.96 | 54.96 | tt (4 runs) | zin | met |
-| power | at most 15 mW | 14.57 | tt | 14.57 | 14.57 | tt | power | met |
+| power | at most 15 mW | 14.63 | tt | 14.63 | 14.63 | tt | power | met |
 | noise_x16_stretch | at most 1.6 mV | 2.047 | ss_hot |  | 2.005 | ss_hot | noise | missed (stretch) |
-| pulse_width_stretch | at most 5 % | 0.652 | ss_cold (4 runs) | 0.4785 | 0.6924 | ss_cold (4 runs) | pulsewidth | met (stretch) |
-| model_agreement | at most 2 % | 0.9894 | ss_cold (4 runs) | 0.05466 | 0.4959 | ss_cold (4 runs) | model | met |
-| decay_tau | 1.5 to 2.5 us | 2.254 | ss_hot (4 runs) | 2.089 | 2.345 | ss_hot (4 runs) | decay | met |
-| function_tt | 1.07 to 1.49 V | 1.245 | tt | 1.195 | 1.195 | tt | chain | met |
-| function_corners | at most 2 % | 0.4745 | tt (4 runs) | 0.2884 | 0.6963 | ss_cold (4 runs) | fullscale | met |
-| function_mismatch | at most 2 % | 0.7579 | ss_cold sample 3 (10 runs) |  | 1.039 | ss_cold sample 3 (10 runs) | fullscale | met |
-| pm_integrator | at least 45 deg | 56.39 | ff_cold (4 runs) | 60.34 | 54.25 | ff_cold (4 runs) | stability | met |
-| pm_x1 | at least 45 deg | 78.77 | ss_cold (4 runs) | 82.63 | 78.78 | ss_cold (4 runs) | stability | met |
+| pulse_width_stretch | at most 5 % | 0.6516 | ss_cold (4 runs) | 0.4779 | 0.692 | ss_cold (4 runs) | pulsewidth | met (stretch) |
+| model_agreement | at most 2 % | 0.4924 | ss_cold (4 runs) | 0.6002 | 0.607 | ss_cold (4 runs) | model | met |
+| decay_tau | 1.5 to 2.5 us | 2.257 | ss_hot (4 runs) | 2.093 | 2.348 | ss_hot (4 runs) | decay | met |
+| function_tt | 1.07 to 1.49 V | 1.242 | tt | 1.195 | 1.195 | tt | chain | met |
+| function_corners | at most 2 % | 0.4648 | tt (4 runs) | 0.2863 | 0.7028 | ss_cold (4 runs) | fullscale | met |
+| function_mismatch | at most 2 % | 0.7279 | ss_cold sample 8 (10 runs) |  | 1.11 | ss_cold sample 2 (10 runs) | fullscale | met |
+| pm_integrator | at least 45 deg | 56.36 | ff_cold (4 runs) | 60.31 | 54.22 | ff_cold (4 runs) | stability | met |
+| pm_x1 | at least 45 deg | 78.82 | ss_cold (4 runs) | 82.65 | 78.82 | ss_cold (4 runs) | stability | met |
 | pm_x16 | at least 45 deg | 79.03 | ff_cold (4 runs) | 79.97 | 79.02 | ff_cold (4 runs) | stability | met |
 | pm_replica | at least 45 deg | 87.53 | tt (4 runs) | 87.43 | 87.43 | tt (4 runs) | stability | met |
 | pm_bias | at least 45 deg | 81.05 | ss_hot (4 runs) | 83.52 | 81.05 | ss_hot (4 runs) | stability | met |
-| startup | at most 50 us | 50.23 | ss_hot (4 runs) | 18.49 | 50.05 | ss_hot (4 runs) | startup | met at tt, open at ss_hot |
-| logic_bench | at most 0  | not measured |  | | not measured | | logic | open |
-| logic_reset | at most 0  | not measured |  | | not measured | | logic | open |
-| flow_violations | at most 0  | not measured |  | | not measured | | flow | open |
-| flow_setup_slow | at least 0 ns | not measured |  | | not measured | | flow | open |
-| flow_hold_slow | at least 0 ns | not measured |  | | not measured | | flow | open |
-| flow_setup_fast | at least 0 ns | not measured |  | | not measured | | flow | open |
-| flow_hold_fast | at least 0 ns | not measured |  | | not measured | | flow | open |
-| model_compression | at most 0.5 pp | 0.4967 | ss_cold (4 runs) | 0.2195 | 0.3637 | ss_hot (4 runs) | model | met |
-| psrr_x16_1mhz | at least 40 dB | -0.1106 | ss_hot (2 runs) | 4.16 | 0.8238 | ss_hot (2 runs) | psrr | missed (stretch) |
-| fullscale_vterm_offset | at most 2 % | 1.553 | ff_cold vtoff=-0.001 (8 runs) |  | 0.9611 | ss_hot vtoff=0.001 (8 runs) | fullscale | met |
-| vint_ring | at most 0.5 % | 0 | tt (4 runs) | 0 | 0.0693 | ff_cold (4 runs) | fullscale | met |
-| pileup | at most 2 % | 1.209 | ff_cold (4 runs) | 1.028 | 1.074 | ff_cold (4 runs) | pileup | met |
-| x16_recovery | at most 1 mV | 0.2393 | ss_hot (4 runs) | 0.1279 | 0.247 | ss_hot (4 runs) | recovery | met |
-| pm_vrefb | at least 45 deg | 63.12 | ss_hot (4 runs) | 65.63 | 63.11 | ss_hot (4 runs) | stability | met |
+| startup | at most 50 us | 26.68 | ss_cold (4 runs) | 18.48 | 30.56 | ss_cold (4 runs) | startup | met |
+| logic_bench | at most 0  | not measured |  | 0 | 0 | tt | logic | met |
+| logic_reset | at most 0  | not measured |  | 0 | 0 | tt | logic | met |
+| flow_violations | at most 0  | not measured |  | 0 | 0 | tt | flow | met |
+| flow_setup_slow | at least 0 ns | not measured |  | 9.28 | 9.28 | tt | flow | met |
+| flow_hold_slow | at least 0 ns | not measured |  | 0.6455 | 0.6455 | tt | flow | met |
+| flow_setup_fast | at least 0 ns | not measured |  | 9.813 | 9.813 | tt | flow | met |
+| flow_hold_fast | at least 0 ns | not measured |  | 0.1465 | 0.1465 | tt | flow | met |
+| model_compression | at most 0.5 pp | 0.3766 | ss_hot (4 runs) | 0.238 | 0.3706 | ss_hot (4 runs) | model | met |
+| psrr_x16_1mhz | at least 40 dB | -0.1102 | ss_hot (2 runs) | 4.262 | 0.816 | ss_hot (2 runs) | psrr | missed (stretch) |
+| fullscale_vterm_offset | at most 2 % | 1.353 | ff_cold vtoff=-0.001 (8 runs) |  | 0.9468 | ss_hot vtoff=0.001 (8 runs) | fullscale | met |
+| vint_ring | at most 0.5 % | 0 | tt (4 runs) | 0 | 0.07129 | ff_cold (4 runs) | fullscale | met |
+| pileup | at most 2 % | 2.609 | ff_cold (4 runs) | 2.4 | 2.407 | ff_cold (4 runs) | pileup | open |
+| x16_recovery | at most 1 mV | 0.2395 | ss_hot (4 runs) | 0.1311 | 0.2473 | ss_hot (4 runs) | recovery | met |
+| pm_vrefb | at least 45 deg | 62.46 | ss_hot (4 runs) | 64.88 | 62.45 | ss_hot (4 runs) | stability | met |
 | pm_ish | at least 45 deg | 82.64 | ss_cold (4 runs) | 85.26 | 82.64 | ss_cold (4 runs) | stability | met |
-| gm_integrator | at least 10 dB | 21.97 | ss_cold (4 runs) | 21.94 | 21.21 | ss_cold (4 runs) | stability | met |
-| gm_x1 | at least 10 dB | 19.48 | ff_cold (4 runs) | 19.8 | 19.48 | ff_cold (4 runs) | stability | met |
-| gm_x16 | at least 10 dB | 54.78 | ss_cold (4 runs) | 60.89 | 54.92 | ss_cold (4 runs) | stability | met |
+| gm_integrator | at least 10 dB | 21.97 | ss_cold (4 runs) | 21.93 | 21.2 | ss_cold (4 runs) | stability | met |
+| gm_x1 | at least 10 dB | 19.47 | ff_cold (4 runs) | 19.8 | 19.48 | ff_cold (4 runs) | stability | met |
+| gm_x16 | at least 10 dB | 54.77 | ss_cold (4 runs) | 60.85 | 54.91 | ss_cold (4 runs) | stability | met |
 | gm_replica | at least 10 dB | 32.33 | tt (4 runs) | 32.41 | 32.41 | tt (4 runs) | stability | met |
 | gm_bias | at least 10 dB | 18.84 | ss_hot (4 runs) | 22.84 | 18.84 | ss_hot (4 runs) | stability | met |
-| gm_vrefb | at least 10 dB | 29.48 | ff_cold (4 runs) | 33.1 | 29.49 | ff_cold (4 runs) | stability | met |
+| gm_vrefb | at least 10 dB | 29.74 | ff_cold (4 runs) | 33.43 | 29.74 | ff_cold (4 runs) | stability | met |
 | gm_ish | at least 10 dB | 36.19 | ff_cold (4 runs) | 37.4 | 36.19 | ff_cold (4 runs) | stability | met |
-| pm_cascode | at least 45 deg | 62.24 | ff_cold (4 runs) | 63.99 | 62.03 | ff_cold (4 runs) | stability | met |
-| gm_cascode | at least 10 dB | 28.52 | tt (4 runs) | 31.42 | 30.65 | ss_cold (4 runs) | stability | met |
-| two_channel_rest_max | at most 0.55 V | 0.3946 | ss_hot (4 runs) | 0.392 | 0.3946 | ss_hot (4 runs) | twochannel | met |
-| two_channel_rest_min | at least 0.25 V | 0.3908 | ff_cold (4 runs) | 0.392 | 0.3908 | ff_cold (4 runs) | twochannel | met |
-| two_channel_crosstalk | at most 2 mV | 1.865 | ss_cold (4 runs) | 0.6387 | 1.706 | ss_cold (4 runs) | twochannel | met |
-| eight_rest_max | at most 0.55 V | 0.3968 | ss_hot (4 runs) | 0.3944 | 0.3968 | ss_hot (4 runs) | eight | met |
-| eight_rest_min | at least 0.25 V | 0.3934 | ff_cold (4 runs) | 0.3944 | 0.3934 | ff_cold (4 runs) | eight | met |
-| eight_crosstalk | at most 2 mV | 24.28 | ss_cold (4 runs) | 21.25 | 26.33 | ss_cold (4 runs) | eight | open |
-| eight_x1_gain_min | at least 3.4 mV/pC | 3.683 | ss_hot (4 runs) | 3.934 | 3.555 | ss_hot (4 runs) | eight | met |
-| eight_x1_gain_max | at most 4.6 mV/pC | 4.542 | ff_cold (4 runs) | 3.94 | 4.349 | ff_cold (4 runs) | eight | met |
-| dvint_dvdd | at most 1 mV/V | 1.45 | ss_cold (4 runs) | 0.4304 | 1.449 | ss_cold (4 runs) | supply | met at tt, open at ss_cold |
+| pm_cascode | at least 45 deg | 62.24 | ff_cold (4 runs) | 64 | 62.04 | ff_cold (4 runs) | stability | met |
+| gm_cascode | at least 10 dB | 28.52 | tt (4 runs) | 31.41 | 30.64 | ss_cold (4 runs) | stability | met |
+| two_channel_rest_max | at most 0.55 V | 0.396 | ss_cold (4 runs) | 0.3944 | 0.396 | ss_cold (4 runs) | twochannel | met |
+| two_channel_rest_min | at least 0.25 V | 0.3944 | tt (4 runs) | 0.3944 | 0.3944 | tt (4 runs) | twochannel | met |
+| two_channel_crosstalk | at most 2 mV | 1.891 | ss_cold (4 runs) | 0.6529 | 1.731 | ss_cold (4 runs) | twochannel | met |
+| eight_rest_max | at most 0.55 V | 0.3975 | ss_hot (4 runs) | 0.3959 | 0.3975 | ss_hot (4 runs) | eight | met |
+| eight_rest_min | at least 0.25 V | 0.3958 | tt (4 runs) | 0.3958 | 0.3958 | tt (4 runs) | eight | met |
+| eight_crosstalk | at most 2 mV | 24.28 | ss_cold (4 runs) | 21.24 | 26.33 | ss_cold (4 runs) | eight | open |
+| eight_x1_gain_min | at least 3.4 mV/pC | 3.684 | ss_hot (4 runs) | 3.935 | 3.555 | ss_hot (4 runs) | eight | met |
+| eight_x1_gain_max | at most 4.6 mV/pC | 4.542 | ff_cold (4 runs) | 3.94 | 4.35 | ff_cold (4 runs) | eight | met |
+| dvint_dvdd | at most 1 mV/V | not measured |  | | not measured | | supply | open |
+| cal_x1_code14 | 2.7 to 3.3 mV | not measured |  | 2.871 | 2.799 | ss_cold (4 runs) | calcode | met |
+| cal_x1_code43 | 2.7 to 3.3 mV | not measured |  | 2.888 | 2.815 | ff_cold (4 runs) | calcode | met |
+| cal_x1_code63 | 2.7 to 3.3 mV | not measured |  | 2.904 | 2.828 | ff_cold (4 runs) | calcode | met |
+| cal_x16_code14 | 42.8 to 52.4 mV | not measured |  | 45.82 | 44.7 | ss_cold (4 runs) | calcode | met |
+| cal_x16_code43 | 42.8 to 52.4 mV | not measured |  | 46.1 | 44.96 | ss_cold (4 runs) | calcode | met |
+| cal_ratio | 15.84 to 16.16  | not measured |  | 15.96 | 15.96 | ss_hot (4 runs) | calcode | met |
+| cal_xtalk_code | at most 1 mV | not measured |  | 0.0867 | 0.0867 | tt | calxtalk | met |
+| cal_xtalk_pulse | at most 1 mV | not measured |  | 0.0402 | 0.0402 | tt | calxtalk | met |
+| cal_step | -0.1 to 0.1 % | not measured |  |  | 0 | ss_cold | calstep | met |
+| cal_inl_x1 | at most 0.8 % | 0.06441 | ss_hot (4 runs) | 0.05094 | 0.06287 | ss_hot (4 runs) | model | met |
+| cal_inl_x16 | at most 0.8 % | 0.1377 | ss_hot (4 runs) | 0.1033 | 0.1392 | ss_hot (4 runs) | model | met |
+| cal_model_agreement | at most 2 % | 1.176 | ss_hot (2 runs) | 0.5796 | 1.227 | ss_hot (2 runs) | model | met |
+| cal_burst | at most 10 mV | 8.288 | ss_cold |  | 8.288 | ss_cold | model | met |
 
 <!-- end of results -->
 
