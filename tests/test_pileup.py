@@ -31,7 +31,10 @@ def measures(error=0.0, q_second=-20e-12):
 
 
 def log(values, skip=(), extra=""):
-    return "".join(f"{name:<20}=  {value:.9e}\n" for name, value in values.items() if name not in skip) + extra
+    """The measures as ngspice prints them: an integral (the leaks) with its window after it."""
+    window = "  from=  2.29500e-06 to=  2.60000e-06"
+    return "".join(f"{name:<20}=  {value:.9e}{window * name.endswith('_leak')}\n"
+                   for name, value in values.items() if name not in skip) + extra
 
 
 def test_the_meter_reads_a_window_with_its_leak():
@@ -78,9 +81,7 @@ def test_a_swapped_subtraction_is_far_off():
 
 
 def test_the_post_step_prints_the_figure(run_post, tmp_path):
-    # ngspice prints an integral with its window after it
-    text = log(measures(0.024)).replace("\nbase_leak", " from=  2.29500e-06 to=  2.60000e-06\nbase_leak", 1)
-    (tmp_path / "run.log").write_text("rseln = 3.3\n" + text)
+    (tmp_path / "run.log").write_text("rseln = 3.3\n" + log(measures(0.024)))
     code, figures, output = run_post("pileup.py", tmp_path)
     assert code == 0, output
     assert figures["error_pct"] == pytest.approx(2.4, rel=1e-5)
